@@ -67,9 +67,16 @@ def last_periods(edges, count):
     return periods[-count:]
 
 
-def settled_period(path, level, count):
+def settled_period(path, level, count, tolerance_pct):
+    """Mean of the last periods of a record, which must each lie within tolerance of that mean."""
     time, (clock,) = read_record(path, 1)
-    return last_periods(crossings(time, clock, level), count).mean()
+    periods = last_periods(crossings(time, clock, level), count)
+    mean = periods.mean()
+    spread = 100 * np.max(np.abs(periods / mean - 1))
+    if spread > tolerance_pct:
+        raise RecordError(f"{path}: the last {count} periods lie up to {spread:.3g} % from their mean, "
+                          f"more than {tolerance_pct:g} %, so the clock has not settled")
+    return mean
 
 
 def settling_time(edges, start, tolerance_pct, tail=8):
@@ -163,7 +170,7 @@ def mean_over(time, value, start, stop):
 
 
 def frequency(args):
-    period = settled_period(args.record, args.level, args.periods)
+    period = settled_period(args.record, args.level, args.periods, args.tolerance)
     return {"freq_mhz": 1e-6 / period}
 
 
@@ -172,14 +179,15 @@ def sensitivity(args):
         raise RecordError("sensitivity takes three records and three temperatures")
     order = np.argsort(args.temperatures)
     temperatures = np.array(args.temperatures)[order]
-    freq = np.array([1 / settled_period(path, args.level, args.periods) for path in args.records])[order]
+    freq = np.array([1 / settled_period(path, args.level, args.periods, args.tolerance)
+                     for path in args.records])[order]
     span = temperatures[2] - temperatures[0]
     return {"pct_per_c": 100 * (freq[2] - freq[0]) / (span * freq[1])}
 
 
 def supply(args):
-    low = settled_period(args.low, args.level, args.periods)
-    high = settled_period(args.high, args.level, args.periods)
+    low = settled_period(args.low, args.level, args.periods, args.tolerance)
+    high = settled_period(args.high, args.level, args.periods, args.tolerance)
     figures = {"period_change_pct": 100 * abs(high - low) / (0.5 * (high + low))}
     if args.offset_low and args.offset_high:
         shifts = []
@@ -191,10 +199,27 @@ def supply(args):
 
 
 def settle(args):
+    """Settling time of each wake in the record, from its start to the end of its window, and the worst."""
     time, (clock,) = read_record(args.record, 1)
     edges = crossings(time, clock, args.level)
-    value, period = settling_time(edges, args.start, args.tolerance)
-    return {"settle_us": value * 1e6, "settled_period_ns": period * 1e9}
+    results = []
+    for start, stop in args.wake:
+        if not start < stop:
+            raise RecordError(f"the wake window {start:g} to {stop:g} s is empty")
+        if time[-1] < stop:
+            raise RecordError(f"the record ends at {time[-1]:g} s, before the wake window ends at {stop:g} s")
+        inside = edges[(edges > start) & (edges <= stop)]
+        try:
+            results.append(settling_time(inside, start, args.tolerance))
+        except RecordError as error:
+            raise RecordError(f"wake at {start:g} s: {error}") from None
+
+    figures = {}
+    for number, (value, period) in enumerate(results, 1):
+        figures[f"settle{number}_us"] = value * 1e6
+        figures[f"settled_period{number}_ns"] = period * 1e9
+    figures["settle_us"] = max(value for value, _ in results) * 1e6
+    return figures
 
 
 def delay(args):
@@ -219,12 +244,14 @@ def power(args):
     time, (supply_current, reference_current) = read_record(args.record, 2)
     active_vdd = -mean_over(time, supply_current, args.active[0], args.active[1])
     active_vref = -mean_over(time, reference_current, args.active[0], args.active[1])
-    idle_vdd = -mean_over(time, supply_current, args.idle[0], args.idle[1])
-    idle_vref = -mean_over(time, reference_current, args.idle[0], args.idle[1])
-    return {
-        "active_uw": 1e6 * (args.vdd * active_vdd + args.vref * active_vref),
-        "pd_na": 1e9 * (idle_vdd + idle_vref),
-    }
+    figures = {"active_uw": 1e6 * (args.vdd * active_vdd + args.vref * active_vref)}
+    idle = []
+    for number, (start, stop) in enumerate(args.idle, 1):
+        current = -mean_over(time, supply_current, start, stop) - mean_over(time, reference_current, start, stop)
+        figures[f"pd{number}_na"] = 1e9 * current
+        idle.append(current)
+    figures["pd_na"] = 1e9 * max(idle)
+    return figures
 
 
 def loop(args):
@@ -251,6 +278,8 @@ def parser():
     def clocked(command):
         command.add_argument("--level", type=float, required=True, help="clock threshold, V")
         command.add_argument("--periods", type=int, default=10, help="periods averaged at the end of a record")
+        command.add_argument("--tolerance", type=float, default=0.2,
+                             help="largest distance of any of those periods from their mean, %%")
 
     command = commands.add_parser("frequency")
     command.add_argument("record")
@@ -274,7 +303,8 @@ def parser():
 
     command = commands.add_parser("settle")
     command.add_argument("record")
-    command.add_argument("--start", type=float, required=True, help="time the measurement starts from, s")
+    command.add_argument("--wake", type=float, nargs=2, action="append", required=True, metavar=("FROM", "TO"),
+                         help="a wake: the time it starts from and the end of its window, s; repeat for more")
     command.add_argument("--tolerance", type=float, required=True, help="band around the settled period, %%")
     command.add_argument("--level", type=float, required=True)
     command.set_defaults(run=settle)
@@ -294,7 +324,8 @@ def parser():
     command.add_argument("--vdd", type=float, required=True)
     command.add_argument("--vref", type=float, required=True)
     command.add_argument("--active", type=float, nargs=2, required=True, metavar=("FROM", "TO"))
-    command.add_argument("--idle", type=float, nargs=2, required=True, metavar=("FROM", "TO"))
+    command.add_argument("--idle", type=float, nargs=2, action="append", required=True, metavar=("FROM", "TO"),
+                         help="a power-down window; repeat for more, and the worst is pd_na")
     command.set_defaults(run=power)
     return main
 

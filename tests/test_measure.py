@@ -57,10 +57,10 @@ def test_settle_reports_the_start_of_the_first_period_that_stays(tmp_path):
     edges = edges_from(periods, start=3e-6)
     time, clock = square_wave(edges)
     record = write(tmp_path / "w.txt", time, clock)
-    code, figures, _ = run("settle", record, "--start", 1e-6, "--tolerance", 0.2, "--level", 0.9)
+    code, figures, _ = run("settle", record, "--wake", 1e-6, edges[-1], "--tolerance", 0.2, "--level", 0.9)
     assert code == 0
     assert figures["settle_us"] == pytest.approx((edges[7] - 1e-6) * 1e6, abs=1e-3)
-    assert figures["settled_period_ns"] == pytest.approx(500, abs=0.05)
+    assert figures["settled_period1_ns"] == pytest.approx(500, abs=0.05)
 
 
 def test_settle_uses_rising_edges_not_falling(tmp_path):
@@ -68,7 +68,7 @@ def test_settle_uses_rising_edges_not_falling(tmp_path):
     edges = edges_from(periods, start=2e-6)
     time, clock = square_wave(edges, high=0.3)
     code, figures, _ = run("settle", write(tmp_path / "w.txt", time, clock),
-                           "--start", 1e-6, "--tolerance", 0.2, "--level", 0.9)
+                           "--wake", 1e-6, edges[-1], "--tolerance", 0.2, "--level", 0.9)
     assert code == 0
     assert figures["settle_us"] == pytest.approx((edges[4] - 1e-6) * 1e6, abs=2e-3)
 
@@ -77,8 +77,75 @@ def test_settle_fails_when_the_record_ends_still_moving(tmp_path):
     periods = 500e-9 * (1 + 0.001 * np.arange(30))
     time, clock = square_wave(edges_from(periods))
     code, _, error = run("settle", write(tmp_path / "w.txt", time, clock),
-                         "--start", 0, "--tolerance", 0.2, "--level", 0.9)
+                         "--wake", 0, time[-1], "--tolerance", 0.2, "--level", 0.9)
     assert code == 1 and "not within tolerance" in error
+
+
+def alternating(mean, share, count):
+    return mean * (1 + share * (-1) ** np.arange(count))
+
+
+def test_frequency_of_a_clock_that_has_not_settled_fails(tmp_path):
+    time, clock = square_wave(edges_from(alternating(500e-9, 0.05, 30)))
+    code, figures, error = run("frequency", write(tmp_path / "c.txt", time, clock), "--level", 0.9)
+    assert code == 1 and not figures and "not settled" in error
+
+
+def test_frequency_takes_a_clock_inside_the_tolerance_and_not_outside(tmp_path):
+    for share, settled in ((0.0015, True), (0.0025, False)):
+        time, clock = square_wave(edges_from(alternating(500e-9, share, 30)))
+        code, figures, _ = run("frequency", write(tmp_path / "c.txt", time, clock), "--level", 0.9)
+        assert (code == 0) == settled
+        if settled:
+            assert figures["freq_mhz"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_sensitivity_and_supply_fail_when_one_clock_has_not_settled(tmp_path):
+    settled = write(tmp_path / "s.txt", *square_wave(edges_from([500e-9] * 25)))
+    moving = write(tmp_path / "m.txt", *square_wave(edges_from(alternating(500e-9, 0.05, 25))))
+    for records in ((settled, settled, moving), (moving, settled, settled)):
+        code, figures, error = run("sensitivity", *records, "--temperatures", 32, 37, 42, "--level", 0.9)
+        assert code == 1 and not figures and "not settled" in error
+    for records in ((settled, moving), (moving, settled)):
+        code, figures, error = run("supply", *records, "--level", 0.9)
+        assert code == 1 and not figures and "not settled" in error
+
+
+def two_wakes(first_periods, second_periods, first_start=2e-6, second_start=40e-6):
+    """A clock that starts after each wake and stops when the macro is powered down again."""
+    first = edges_from(first_periods, start=first_start + 0.5e-6)
+    second = edges_from(second_periods, start=second_start + 0.5e-6)
+    time_a, clock_a = square_wave(first)
+    time_b, clock_b = square_wave(second)
+    time = np.concatenate([time_a, time_b[1:]])
+    clock = np.concatenate([clock_a, clock_b[1:]])
+    return time, clock, first, second
+
+
+def test_settle_takes_the_worse_of_two_wakes_in_both_orders(tmp_path):
+    quick = [520e-9, 510e-9] + [500e-9] * 40
+    slow = [600e-9] * 6 + [500e-9] * 40
+    for first_periods, second_periods, worse in ((quick, slow, 2), (slow, quick, 1)):
+        time, clock, first, second = two_wakes(first_periods, second_periods)
+        record = write(tmp_path / "w.txt", time, clock)
+        code, figures, error = run("settle", record, "--wake", 2e-6, 30e-6, "--wake", 40e-6, time[-1],
+                                   "--tolerance", 0.2, "--level", 0.9)
+        assert code == 0, error
+        edges = first if worse == 1 else second
+        start = 2e-6 if worse == 1 else 40e-6
+        assert figures["settle_us"] == pytest.approx((edges[6] - start) * 1e6, abs=2e-3)
+        assert figures["settle_us"] == max(figures["settle1_us"], figures["settle2_us"])
+
+
+def test_settle_fails_when_a_wake_never_settles_or_the_record_is_short(tmp_path):
+    time, clock, _, _ = two_wakes([500e-9] * 40, alternating(500e-9, 0.05, 40))
+    record = write(tmp_path / "w.txt", time, clock)
+    code, figures, error = run("settle", record, "--wake", 2e-6, 30e-6, "--wake", 40e-6, time[-1],
+                               "--tolerance", 0.2, "--level", 0.9)
+    assert code == 1 and not figures and "wake at 4e-05" in error
+    code, figures, error = run("settle", record, "--wake", 2e-6, 30e-6, "--wake", 40e-6, time[-1] + 1e-6,
+                               "--tolerance", 0.2, "--level", 0.9)
+    assert code == 1 and not figures and "record ends" in error
 
 
 def test_sensitivity_of_known_clocks_in_any_order(tmp_path):
@@ -183,11 +250,26 @@ def test_power_sign_and_scale(tmp_path):
     assert figures["pd_na"] == pytest.approx(6, rel=1e-3)
 
 
+def test_power_down_current_is_the_worse_window_in_both_orders(tmp_path):
+    time = np.linspace(0, 40e-6, 4001)
+    running = (time >= 10e-6) & (time < 25e-6)
+    for before, after in ((4e-9, 9e-9), (9e-9, 4e-9)):
+        supply_current = np.where(running, -40e-6, np.where(time < 10e-6, -before, -after))
+        record = write(tmp_path / "p.txt", time, supply_current, np.zeros_like(time))
+        code, figures, _ = run("power", record, "--vdd", 1.8, "--vref", 1.2, "--active", 12e-6, 24e-6,
+                               "--idle", 2e-6, 9e-6, "--idle", 30e-6, 40e-6)
+        assert code == 0
+        assert figures["pd1_na"] == pytest.approx(before * 1e9, rel=1e-3)
+        assert figures["pd2_na"] == pytest.approx(after * 1e9, rel=1e-3)
+        assert figures["pd_na"] == pytest.approx(9, rel=1e-3)
+
+
 @pytest.mark.parametrize("command", [
     ["frequency", "{missing}", "--level", "0.9"],
     ["frequency", "{garbled}", "--level", "0.9"],
     ["frequency", "{short}", "--level", "0.9"],
-    ["settle", "{garbled}", "--start", "0", "--tolerance", "0.2", "--level", "0.9"],
+    ["settle", "{garbled}", "--wake", "0", "1e-6", "--tolerance", "0.2", "--level", "0.9"],
+    ["settle", "{short}", "--wake", "0", "1e-6", "--tolerance", "0.2", "--level", "0.9"],
     ["delay", "{garbled}", "--level", "0.9"],
     ["power", "{missing}", "--vdd", "1.8", "--vref", "1.2", "--active", "0", "1", "--idle", "0", "1"],
 ])
