@@ -59,21 +59,4 @@ xmpd_th side_th pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0
 xmpd_sink sink_gate pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmpd_decide decide pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* estimated wire load
-cw_vcap vcap vss 3f
-cw_vth vth vss 3f
-cw_ibias ibias vss 3f
-cw_tail tail vss 1f
-cw_side_cap side_cap vss 1.5f
-cw_side_th side_th vss 1.5f
-cw_sink_gate sink_gate vss 1f
-cw_decide decide vss 1f
-cw_decide_b decide_b vss 1f
-cw_phaseb phaseb vss 3f
-cw_phase phase vss 5f
-cw_clock_b clock_b vss 1f
-cw_clk_out clk_out vss 5f
-cw_pd pd vss 3f
-cw_pdb pdb vss 3f
-cw_vdd vdd vss 5f
 .ends tfc_comp

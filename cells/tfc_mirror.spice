@@ -53,19 +53,4 @@ xclamp_itot itot pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0
 xclamp_gate_p gate_p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xclamp_cascode_p cascode_p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* estimated wire load
-cw_itot itot vss 5f
-cw_src src vss 3f
-cw_snk snk vss 3f
-cw_gate_p gate_p vss 4f
-cw_ref_mid ref_mid vss 1f
-cw_sink_mid sink_mid vss 2f
-cw_feed_mid feed_mid vss 1f
-cw_pref_mid pref_mid vss 1f
-cw_source_mid source_mid vss 2f
-cw_cascode_p cascode_p vss 3f
-cw_bias_mid bias_mid vss 1f
-cw_pd pd vss 2f
-cw_pdb pdb vss 2f
-
 .ends tfc_mirror

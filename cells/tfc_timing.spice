@@ -49,23 +49,4 @@ xclamp_vcap vcap pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.
 xclamp_src src pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xclamp_dump dump pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* estimated wire load
-cw_vcap vcap vss 10f
-cw_src src vss 3f
-cw_snk snk vss 3f
-cw_dump dump vss 2f
-cw_supply_mid supply_mid vss 1f
-cw_phase phase vss 3f
-cw_phaseb phaseb vss 3f
-cw_discharge_on discharge_on vss 1f
-cw_discharge_idle_on discharge_idle_on vss 1f
-cw_charge_on_b charge_on_b vss 1f
-cw_charge_idle_on_b charge_idle_on_b vss 1f
-cw_discharge_on_mid discharge_on_mid vss 0.5f
-cw_discharge_idle_on_mid discharge_idle_on_mid vss 0.5f
-cw_charge_on_b_mid charge_on_b_mid vss 0.5f
-cw_charge_idle_on_b_mid charge_idle_on_b_mid vss 0.5f
-cw_pd pd vss 2f
-cw_pdb pdb vss 1f
-
 .ends tfc_timing
