@@ -27,8 +27,8 @@ iprobe_core 0 gate_p dc 0 ac {inject_core_i}
 vprobe_ctat gate_c gate_c_ota dc 0 ac {inject_ctat_v}
 iprobe_ctat 0 gate_c dc 0 ac {inject_ctat_i}
 
-xstartup vdd 0 pd pd_int pd_b gate_p gate_c pbias tfc_startup
-xcore vdd 0 pd_int pd_b pbias gate_p gate_p_ota gate_c gate_c_ota itot icomp
+xstartup vdd 0 pd pd_int pd_b gate_p gate_c pbias qa tfc_startup
+xcore vdd 0 pd_int pd_b pbias qa gate_p gate_p_ota gate_c gate_c_ota itot icomp
 + trim_r1_0 trim_r1_1 trim_r1_2 trim_r1_3 trim_r2_0 trim_r2_1 trim_r2_2 trim_r2_3 tfc_core
 xmirror itot charge discharge pd_int pd_b vdd 0 tfc_mirror
 vcharge charge 0 0.8

@@ -1,4 +1,4 @@
-.subckt tfc_core vdd vss pd pdb pbias g1 g1o g3 g3o itot icomp t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3
+.subckt tfc_core vdd vss pd pdb pbias qa g1 g1o g3 g3o itot icomp t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3
 
 * pnp array, q1 in the centre of a 3 x 3 array and the eight q2 units around it
 xq1 vss vss qa sky130_fd_pr__pnp_05v5_W3p40L3p40

@@ -1,4 +1,4 @@
-.subckt tfc_startup vdd vss pd pd_int pd_b g1 g3 pbias
+.subckt tfc_startup vdd vss pd pd_int pd_b g1 g3 pbias kick
 
 * pd buffer
 xbuf1_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -8,57 +8,84 @@ xbuf2_p pd_int pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0
 
 * bias reference
 * ptat beta multiplier, so the kick threshold tracks i_p over corners
-* same composite unit as the ota tail
-xref_ptop rpx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xref_pbot pbias pbias rpx vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcopy_ptop cpx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcopy_pbot nbias pbias cpx vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* four times the ota's composite unit and a quarter of the resistance, so the reference runs at four
+* unit currents (about 1.1 ua) and pbias, which carries about 2 pf of ota gates, recovers quickly after start
+xref_ptop rpx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xref_pbot pbias pbias rpx vdd sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xcopy_ptop cpx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcopy_pbot nbias pbias cpx vdd sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * wide for weak inversion
-xref_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xref_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * eight units set the ln 8 drop
-xref_wide1 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xref_wide2 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xref_wide3 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xref_wide4 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xref_wide5 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xref_wide6 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xref_wide7 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xref_wide8 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xrref1 rs rr1 vss sky130_fd_pr__res_high_po w=0.35 l=70.0
-xrref2 rr1 rr2 vss sky130_fd_pr__res_high_po w=0.35 l=70.0
-xrref3 rr2 rr3 vss sky130_fd_pr__res_high_po w=0.35 l=70.0
-xrref4 rr3 ren vss sky130_fd_pr__res_high_po w=0.35 l=70.0
-xref_on ren pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_wide1 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xref_wide2 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xref_wide3 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xref_wide4 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xref_wide5 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xref_wide6 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xref_wide7 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xref_wide8 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xrref1 rs rr1 vss sky130_fd_pr__res_high_po w=0.35 l=17.5
+xrref2 rr1 rr2 vss sky130_fd_pr__res_high_po w=0.35 l=17.5
+xrref3 rr2 rr3 vss sky130_fd_pr__res_high_po w=0.35 l=17.5
+xrref4 rr3 ren vss sky130_fd_pr__res_high_po w=0.35 l=17.5
+xref_on ren pd_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * reference start-up
-* four long devices in series keep the pull-up of sx near 50 nA
-xsu_pull1 su1 pd_int vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xsu_pull2 su2 pd_int su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xsu_pull3 su3 pd_int su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xsu_pull4 sx pd_int su3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xsu_sense sx nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* sx pulls pbias down until the reference runs, then the sense device sinks several times the pull-up
+* 0.55 um wide because the kit model is invalid at ss for a 0.42/20 pfet
+xsu_pull sx pd_int vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xsu_sense1 sx nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xsu_sense2 sx nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xsu_kick pbias sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xsu_off sx pd_int vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* core kick with hysteresis
-* narrow copy of the mirror unit, about i_p/8
-xkick_sense ks g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* half the reference, rekick below 25 % of i_p
-xkick_low ks nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* added while kicking, release above 50 % of i_p
-xkick_high ks nbias kh vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xkick_hsw kh kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xkick_nor_p1 kn pd_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkick_nor_p2 kick ks kn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkick_nor_n1 kick ks vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xkick_nor_n2 kick pd_int vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* long, so the kick is strong but finite
-xkick_pull g1 kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* core current detectors
+* each sense device is an eighth of the m1 pair, so it carries i_p/8
+* run: one unit current sinks, so run rises above about half of i_p
+* the series device is off until pbias comes down, so run cannot disarm the kick before the ota bias is up
+xrun_enable run_top pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrun_sense run g1 run_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrun_ref run nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* live: an eighth of a unit current, so live falls only below about 6 % of i_p
+xlive_sense live g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlive_ref live nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xzero_n zero live vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xzero_p zero live vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* kick latch
+* armed in power-down or near zero current, disarmed once run rises, and it stays so until one of those
+xdisarm_p1 da1 pd_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdisarm_p2 da2 zero da1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdisarm_p3 disarmed armed da2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdisarm_n1 disarmed pd_int vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdisarm_n2 disarmed zero vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdisarm_n3 disarmed armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xarm_p1 ar1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xarm_p2 armed disarmed ar1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xarm_n1 armed run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xarm_n2 armed disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* kick gate, low while kicking
+xgate_p1 kick_b armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgate_p2 kick_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgate_n1 kick_b armed gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgate_n2 gn pd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* core kick
+* two unit currents into q1's emitter, so ota1 sees q1 above the r1 tap and pulls the gate line down
+* itself. the kick never fights ota1, and it needs the bias that ota1 needs.
+xkick_top1 kx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkick_bot1 ky pbias kx vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xkick_top2 kx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkick_bot2 ky pbias kx vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xkick_switch kick kick_b ky vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * power-down switches
 xoff_pbias pbias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xoff_nbias nbias pd_int vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xoff_ks ks pd_int vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xoff_run run pd_int vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xoff_live live pd_int vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xoff_g1 g1 pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xoff_g3 g3 pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
@@ -75,14 +102,21 @@ cw_rr1 rr1 vss 2f
 cw_rr2 rr2 vss 2f
 cw_rr3 rr3 vss 2f
 cw_ren ren vss 2f
-cw_su1 su1 vss 2f
-cw_su2 su2 vss 2f
-cw_su3 su3 vss 2f
 cw_sx sx vss 2f
-cw_ks ks vss 2f
-cw_kh kh vss 2f
-cw_kn kn vss 2f
-cw_kick kick vss 2f
+cw_run run vss 2f
+cw_run_top run_top vss 1f
+cw_live live vss 2f
+cw_zero zero vss 2f
+cw_da1 da1 vss 1f
+cw_da2 da2 vss 1f
+cw_disarmed disarmed vss 2f
+cw_ar1 ar1 vss 1f
+cw_armed armed vss 2f
+cw_kick_b kick_b vss 2f
+cw_gn gn vss 1f
+cw_kx kx vss 1f
+cw_ky ky vss 1f
+cw_kick kick vss 5f
 cw_g1 g1 vss 5f
 cw_g3 g3 vss 5f
 .ends tfc_startup
