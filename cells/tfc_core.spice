@@ -280,8 +280,8 @@ xs2sw4_0_hp s2m3_1 t2_3_b sense2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.
 * error amplifiers
 * ota2 gets a larger capacitor and a short nulling resistor, because the ctat loop has about
 * eighteen times the core loop's gain and a long resistor lifts the gain above the zero over unity
-xota1 vdd vss sense1 qa g1o pbias pbias pd pdb tfc_ota cside=20 rlength=100
-xota2 vdd vss sense2 qb g3o pbias pbias pd pdb tfc_ota cside=60 rlength=40
+xota1 vdd vss sense1 qa g1o pbias pbias pd pdb tfc_ota cside=35 rlength=120
+xota2 vdd vss sense2 qb g3o pbias pbias pd pdb tfc_ota cside=70 rlength=70
 
 * ctat branch
 * narrow and long to cut the loop gain of the ctat loop

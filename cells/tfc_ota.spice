@@ -13,27 +13,46 @@ xtail_top4 tx btail vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2
 xtail_bot4 tail btail tx vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * input pair
-* wide lvt pair stays in weak inversion for tail headroom
-xin_p1 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xin_n1 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xin_p2 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xin_n2 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* pfet_01v8_lvt matches to 10.9 mV um, so four 20/4 units a side give 0.86 mV sigma between the sides
+* weak inversion keeps g_m high against the load and leaves tail headroom
+* the pair puts about 0.37 pF on each input, which the r1 and r2 tap muxes see
+* through about 1.5 Mohm at slow_cold, so both amplifiers need the larger miller capacitors
+xin_p1 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xin_n1 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xin_p2 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xin_n2 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xin_p3 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xin_n3 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xin_p4 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xin_n4 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * mirror load
+* nfet_01v8 matches to 3.4 mV um, so two composite units a side give 0.64 mV between the sides,
+* and a load g_m of about 0.6 times the pair g_m brings that to about 0.4 mV at the input
 * same composite unit as the second stage
-xload_dtop dm dm lx1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xload_dbot lx1 dm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xload_otop n1 dm lx2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xload_obot lx2 dm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xload_dtop1 dm dm lx1 vss sky130_fd_pr__nfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xload_dbot1 lx1 dm vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xload_otop1 n1 dm lx2 vss sky130_fd_pr__nfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xload_obot1 lx2 dm vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xload_dtop2 dm dm lx1 vss sky130_fd_pr__nfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xload_dbot2 lx1 dm vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xload_otop2 n1 dm lx2 vss sky130_fd_pr__nfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xload_obot2 lx2 dm vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
 * second stage
-* three load units give 1.5 uA at balance
-xstage_top1 out n1 sx vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xstage_bot1 sx n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xstage_top2 out n1 sx vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xstage_bot2 sx n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xstage_top3 out n1 sx vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xstage_bot3 sx n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* six load units balance the six pload units, so n1 rests at the mirror level
+xstage_top1 out n1 sx vss sky130_fd_pr__nfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xstage_bot1 sx n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xstage_top2 out n1 sx vss sky130_fd_pr__nfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xstage_bot2 sx n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xstage_top3 out n1 sx vss sky130_fd_pr__nfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xstage_bot3 sx n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xstage_top4 out n1 sx vss sky130_fd_pr__nfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xstage_bot4 sx n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xstage_top5 out n1 sx vss sky130_fd_pr__nfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xstage_bot5 sx n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xstage_top6 out n1 sx vss sky130_fd_pr__nfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xstage_bot6 sx n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xpload_top1 px bstage vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpload_bot1 out bstage px vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpload_top2 px bstage vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
