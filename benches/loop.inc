@@ -1,6 +1,7 @@
 * core with both gate lines opened at a probe, loaded by the mirror and the comparator bias
 * each probe is a series voltage source and a shunt current source on the gate side (tian's method)
-* the oscillator has no dc operating point, so its capacitor node and threshold are held at mid ramp
+* the oscillator has no dc operating point, so its capacitor node and threshold are held at mid ramp,
+* by piecewise-linear sources that the offsets bench can sweep
 .param inject_core_v=0 inject_core_i=0 inject_ctat_v=0 inject_ctat_i=0
 .param bit0=0 bit1=0 bit2=0 bit3=1
 
@@ -33,7 +34,7 @@ xcore vdd 0 pd_int pd_b pbias qa gate_p gate_p_ota gate_c gate_c_ota itot icomp
 xmirror itot charge discharge pd_int pd_b vdd 0 tfc_mirror
 vcharge charge 0 0.8
 vdischarge discharge 0 0.8
-vvcap vcap 0 0.8
-vvth vth 0 {vref/2}
+vvcap vcap 0 pwl(0 0.8)
+vvth vth 0 pwl(0 {vref/2})
 xcomp vcap vth icomp phase phaseb clk_out pd_int pd_b vdd 0 tfc_comp
 cload clk_out 0 50f

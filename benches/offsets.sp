@@ -1,4 +1,4 @@
-tfc ota input offsets at the core operating point, mid trim codes
+tfc ota and comparator input offsets at the core operating point, mid trim codes
 .include ../cells/tfc_core.spice
 .include loop.inc
 
@@ -12,5 +12,30 @@ op
 let ota1_offset_mv = 1000*(v(xcore.sense1)-v(qa))
 let ota2_offset_mv = 1000*(v(xcore.sense2)-v(xcore.qb))
 print ota1_offset_mv ota2_offset_mv
+
+* comparator trip points
+* v_cap ramps 60 mv in 20 us through each threshold, so the comparator's delay moves a trip by
+* about 0.03 mv. levels are kept in variables, because each analysis replaces the current plot.
+set level_low = "$&v(vth)"
+let level = v(vth)*5/3
+set level_high = "$&level"
+let level = v(vdd)/2
+set half = "$&level"
+let edge = v(vth) - 0.03
+set low_start = "$&edge"
+let edge = v(vth) + 0.03
+set low_stop = "$&edge"
+let edge = v(vth)*5/3 - 0.03
+set high_start = "$&edge"
+let edge = v(vth)*5/3 + 0.03
+set high_stop = "$&edge"
+alter @vvcap[pwl] = [ 0 $low_start 20u $low_stop 20.1u $high_start 40u $high_stop ]
+alter @vvth[pwl] = [ 0 $level_low 20u $level_low 20.1u $level_high 40u $level_high ]
+tran 10n 40u 0 20n
+meas tran trip_low find v(vcap) when v(phase)=$half cross=1 from=1u to=20u
+meas tran trip_high find v(vcap) when v(phase)=$half cross=1 from=21u to=40u
+let comparator_offset_low_mv = 1000*(trip_low - $level_low)
+let comparator_offset_high_mv = 1000*(trip_high - $level_high)
+print comparator_offset_low_mv comparator_offset_high_mv
 .endc
 .end

@@ -152,135 +152,137 @@ xinv_t2_3_n t2_3_b t2_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 
 xinv_t2_3_p t2_3_b t2_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * r1 sense tap mux
-* minimum size, the taps carry only ota input current
-xs1sw1_0_ln r1t0 t1_0_b s1m1_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_0_lp r1t0 t1_0 s1m1_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_0_hn r1t1 t1_0 s1m1_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_0_hp r1t1 t1_0_b s1m1_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_1_ln r1t2 t1_0_b s1m1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_1_lp r1t2 t1_0 s1m1_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_1_hn r1t3 t1_0 s1m1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_1_hp r1t3 t1_0_b s1m1_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_2_ln r1t4 t1_0_b s1m1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_2_lp r1t4 t1_0 s1m1_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_2_hn r1t5 t1_0 s1m1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_2_hp r1t5 t1_0_b s1m1_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_3_ln r1t6 t1_0_b s1m1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_3_lp r1t6 t1_0 s1m1_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_3_hn r1t7 t1_0 s1m1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_3_hp r1t7 t1_0_b s1m1_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_4_ln r1t8 t1_0_b s1m1_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_4_lp r1t8 t1_0 s1m1_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_4_hn r1t9 t1_0 s1m1_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_4_hp r1t9 t1_0_b s1m1_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_5_ln r1t10 t1_0_b s1m1_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_5_lp r1t10 t1_0 s1m1_5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_5_hn r1t11 t1_0 s1m1_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_5_hp r1t11 t1_0_b s1m1_5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_6_ln r1t12 t1_0_b s1m1_6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_6_lp r1t12 t1_0 s1m1_6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_6_hn r1t13 t1_0 s1m1_6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_6_hp r1t13 t1_0_b s1m1_6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_7_ln r1t14 t1_0_b s1m1_7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_7_lp r1t14 t1_0 s1m1_7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_7_hn r1t15 t1_0 s1m1_7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw1_7_hp r1t15 t1_0_b s1m1_7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_0_ln s1m1_0 t1_1_b s1m2_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_0_lp s1m1_0 t1_1 s1m2_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_0_hn s1m1_1 t1_1 s1m2_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_0_hp s1m1_1 t1_1_b s1m2_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_1_ln s1m1_2 t1_1_b s1m2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_1_lp s1m1_2 t1_1 s1m2_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_1_hn s1m1_3 t1_1 s1m2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_1_hp s1m1_3 t1_1_b s1m2_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_2_ln s1m1_4 t1_1_b s1m2_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_2_lp s1m1_4 t1_1 s1m2_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_2_hn s1m1_5 t1_1 s1m2_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_2_hp s1m1_5 t1_1_b s1m2_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_3_ln s1m1_6 t1_1_b s1m2_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_3_lp s1m1_6 t1_1 s1m2_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_3_hn s1m1_7 t1_1 s1m2_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw2_3_hp s1m1_7 t1_1_b s1m2_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw3_0_ln s1m2_0 t1_2_b s1m3_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw3_0_lp s1m2_0 t1_2 s1m3_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw3_0_hn s1m2_1 t1_2 s1m3_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw3_0_hp s1m2_1 t1_2_b s1m3_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw3_1_ln s1m2_2 t1_2_b s1m3_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw3_1_lp s1m2_2 t1_2 s1m3_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw3_1_hn s1m2_3 t1_2 s1m3_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw3_1_hp s1m2_3 t1_2_b s1m3_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw4_0_ln s1m3_0 t1_3_b sense1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw4_0_lp s1m3_0 t1_3 sense1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw4_0_hn s1m3_1 t1_3 sense1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs1sw4_0_hp s1m3_1 t1_3_b sense1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* four levels of gates in series sit near 0.75 v, where both devices are weak at slow_cold, and
+* drive the ota input pair, so the gates are four times minimum to keep that pole near 1 mhz
+xs1sw1_0_ln r1t0 t1_0_b s1m1_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_0_lp r1t0 t1_0 s1m1_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_0_hn r1t1 t1_0 s1m1_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_0_hp r1t1 t1_0_b s1m1_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_1_ln r1t2 t1_0_b s1m1_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_1_lp r1t2 t1_0 s1m1_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_1_hn r1t3 t1_0 s1m1_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_1_hp r1t3 t1_0_b s1m1_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_2_ln r1t4 t1_0_b s1m1_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_2_lp r1t4 t1_0 s1m1_2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_2_hn r1t5 t1_0 s1m1_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_2_hp r1t5 t1_0_b s1m1_2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_3_ln r1t6 t1_0_b s1m1_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_3_lp r1t6 t1_0 s1m1_3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_3_hn r1t7 t1_0 s1m1_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_3_hp r1t7 t1_0_b s1m1_3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_4_ln r1t8 t1_0_b s1m1_4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_4_lp r1t8 t1_0 s1m1_4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_4_hn r1t9 t1_0 s1m1_4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_4_hp r1t9 t1_0_b s1m1_4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_5_ln r1t10 t1_0_b s1m1_5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_5_lp r1t10 t1_0 s1m1_5 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_5_hn r1t11 t1_0 s1m1_5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_5_hp r1t11 t1_0_b s1m1_5 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_6_ln r1t12 t1_0_b s1m1_6 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_6_lp r1t12 t1_0 s1m1_6 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_6_hn r1t13 t1_0 s1m1_6 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_6_hp r1t13 t1_0_b s1m1_6 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_7_ln r1t14 t1_0_b s1m1_7 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_7_lp r1t14 t1_0 s1m1_7 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_7_hn r1t15 t1_0 s1m1_7 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw1_7_hp r1t15 t1_0_b s1m1_7 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_0_ln s1m1_0 t1_1_b s1m2_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_0_lp s1m1_0 t1_1 s1m2_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_0_hn s1m1_1 t1_1 s1m2_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_0_hp s1m1_1 t1_1_b s1m2_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_1_ln s1m1_2 t1_1_b s1m2_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_1_lp s1m1_2 t1_1 s1m2_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_1_hn s1m1_3 t1_1 s1m2_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_1_hp s1m1_3 t1_1_b s1m2_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_2_ln s1m1_4 t1_1_b s1m2_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_2_lp s1m1_4 t1_1 s1m2_2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_2_hn s1m1_5 t1_1 s1m2_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_2_hp s1m1_5 t1_1_b s1m2_2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_3_ln s1m1_6 t1_1_b s1m2_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_3_lp s1m1_6 t1_1 s1m2_3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_3_hn s1m1_7 t1_1 s1m2_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw2_3_hp s1m1_7 t1_1_b s1m2_3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_0_ln s1m2_0 t1_2_b s1m3_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_0_lp s1m2_0 t1_2 s1m3_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_0_hn s1m2_1 t1_2 s1m3_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_0_hp s1m2_1 t1_2_b s1m3_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_1_ln s1m2_2 t1_2_b s1m3_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_1_lp s1m2_2 t1_2 s1m3_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_1_hn s1m2_3 t1_2 s1m3_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_1_hp s1m2_3 t1_2_b s1m3_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw4_0_ln s1m3_0 t1_3_b sense1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw4_0_lp s1m3_0 t1_3 sense1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw4_0_hn s1m3_1 t1_3 sense1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw4_0_hp s1m3_1 t1_3_b sense1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * r2 sense tap mux
-* minimum size, the taps carry only ota input current
-xs2sw1_0_ln r2t0 t2_0_b s2m1_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_0_lp r2t0 t2_0 s2m1_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_0_hn r2t1 t2_0 s2m1_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_0_hp r2t1 t2_0_b s2m1_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_1_ln r2t2 t2_0_b s2m1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_1_lp r2t2 t2_0 s2m1_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_1_hn r2t3 t2_0 s2m1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_1_hp r2t3 t2_0_b s2m1_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_2_ln r2t4 t2_0_b s2m1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_2_lp r2t4 t2_0 s2m1_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_2_hn r2t5 t2_0 s2m1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_2_hp r2t5 t2_0_b s2m1_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_3_ln r2t6 t2_0_b s2m1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_3_lp r2t6 t2_0 s2m1_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_3_hn r2t7 t2_0 s2m1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_3_hp r2t7 t2_0_b s2m1_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_4_ln r2t8 t2_0_b s2m1_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_4_lp r2t8 t2_0 s2m1_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_4_hn r2t9 t2_0 s2m1_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_4_hp r2t9 t2_0_b s2m1_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_5_ln r2t10 t2_0_b s2m1_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_5_lp r2t10 t2_0 s2m1_5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_5_hn r2t11 t2_0 s2m1_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_5_hp r2t11 t2_0_b s2m1_5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_6_ln r2t12 t2_0_b s2m1_6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_6_lp r2t12 t2_0 s2m1_6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_6_hn r2t13 t2_0 s2m1_6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_6_hp r2t13 t2_0_b s2m1_6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_7_ln r2t14 t2_0_b s2m1_7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_7_lp r2t14 t2_0 s2m1_7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_7_hn r2t15 t2_0 s2m1_7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw1_7_hp r2t15 t2_0_b s2m1_7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_0_ln s2m1_0 t2_1_b s2m2_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_0_lp s2m1_0 t2_1 s2m2_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_0_hn s2m1_1 t2_1 s2m2_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_0_hp s2m1_1 t2_1_b s2m2_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_1_ln s2m1_2 t2_1_b s2m2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_1_lp s2m1_2 t2_1 s2m2_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_1_hn s2m1_3 t2_1 s2m2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_1_hp s2m1_3 t2_1_b s2m2_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_2_ln s2m1_4 t2_1_b s2m2_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_2_lp s2m1_4 t2_1 s2m2_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_2_hn s2m1_5 t2_1 s2m2_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_2_hp s2m1_5 t2_1_b s2m2_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_3_ln s2m1_6 t2_1_b s2m2_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_3_lp s2m1_6 t2_1 s2m2_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_3_hn s2m1_7 t2_1 s2m2_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw2_3_hp s2m1_7 t2_1_b s2m2_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw3_0_ln s2m2_0 t2_2_b s2m3_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw3_0_lp s2m2_0 t2_2 s2m3_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw3_0_hn s2m2_1 t2_2 s2m3_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw3_0_hp s2m2_1 t2_2_b s2m3_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw3_1_ln s2m2_2 t2_2_b s2m3_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw3_1_lp s2m2_2 t2_2 s2m3_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw3_1_hn s2m2_3 t2_2 s2m3_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw3_1_hp s2m2_3 t2_2_b s2m3_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw4_0_ln s2m3_0 t2_3_b sense2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw4_0_lp s2m3_0 t2_3 sense2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw4_0_hn s2m3_1 t2_3 sense2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs2sw4_0_hp s2m3_1 t2_3_b sense2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* four levels of gates in series sit near 0.75 v, where both devices are weak at slow_cold, and
+* drive the ota input pair, so the gates are four times minimum to keep that pole near 1 mhz
+xs2sw1_0_ln r2t0 t2_0_b s2m1_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_0_lp r2t0 t2_0 s2m1_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_0_hn r2t1 t2_0 s2m1_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_0_hp r2t1 t2_0_b s2m1_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_1_ln r2t2 t2_0_b s2m1_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_1_lp r2t2 t2_0 s2m1_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_1_hn r2t3 t2_0 s2m1_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_1_hp r2t3 t2_0_b s2m1_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_2_ln r2t4 t2_0_b s2m1_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_2_lp r2t4 t2_0 s2m1_2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_2_hn r2t5 t2_0 s2m1_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_2_hp r2t5 t2_0_b s2m1_2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_3_ln r2t6 t2_0_b s2m1_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_3_lp r2t6 t2_0 s2m1_3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_3_hn r2t7 t2_0 s2m1_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_3_hp r2t7 t2_0_b s2m1_3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_4_ln r2t8 t2_0_b s2m1_4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_4_lp r2t8 t2_0 s2m1_4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_4_hn r2t9 t2_0 s2m1_4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_4_hp r2t9 t2_0_b s2m1_4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_5_ln r2t10 t2_0_b s2m1_5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_5_lp r2t10 t2_0 s2m1_5 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_5_hn r2t11 t2_0 s2m1_5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_5_hp r2t11 t2_0_b s2m1_5 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_6_ln r2t12 t2_0_b s2m1_6 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_6_lp r2t12 t2_0 s2m1_6 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_6_hn r2t13 t2_0 s2m1_6 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_6_hp r2t13 t2_0_b s2m1_6 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_7_ln r2t14 t2_0_b s2m1_7 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_7_lp r2t14 t2_0 s2m1_7 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_7_hn r2t15 t2_0 s2m1_7 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw1_7_hp r2t15 t2_0_b s2m1_7 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_0_ln s2m1_0 t2_1_b s2m2_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_0_lp s2m1_0 t2_1 s2m2_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_0_hn s2m1_1 t2_1 s2m2_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_0_hp s2m1_1 t2_1_b s2m2_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_1_ln s2m1_2 t2_1_b s2m2_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_1_lp s2m1_2 t2_1 s2m2_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_1_hn s2m1_3 t2_1 s2m2_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_1_hp s2m1_3 t2_1_b s2m2_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_2_ln s2m1_4 t2_1_b s2m2_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_2_lp s2m1_4 t2_1 s2m2_2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_2_hn s2m1_5 t2_1 s2m2_2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_2_hp s2m1_5 t2_1_b s2m2_2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_3_ln s2m1_6 t2_1_b s2m2_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_3_lp s2m1_6 t2_1 s2m2_3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_3_hn s2m1_7 t2_1 s2m2_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw2_3_hp s2m1_7 t2_1_b s2m2_3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw3_0_ln s2m2_0 t2_2_b s2m3_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw3_0_lp s2m2_0 t2_2 s2m3_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw3_0_hn s2m2_1 t2_2 s2m3_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw3_0_hp s2m2_1 t2_2_b s2m3_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw3_1_ln s2m2_2 t2_2_b s2m3_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw3_1_lp s2m2_2 t2_2 s2m3_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw3_1_hn s2m2_3 t2_2 s2m3_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw3_1_hp s2m2_3 t2_2_b s2m3_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw4_0_ln s2m3_0 t2_3_b sense2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw4_0_lp s2m3_0 t2_3 sense2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw4_0_hn s2m3_1 t2_3 sense2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs2sw4_0_hp s2m3_1 t2_3_b sense2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * error amplifiers
 * ota2 gets a larger capacitor and a short nulling resistor, because the ctat loop has about
 * eighteen times the core loop's gain and a long resistor lifts the gain above the zero over unity
-xota1 vdd vss sense1 qa g1o pbias pbias pd pdb tfc_ota cside=35 rlength=120
+xota1 vdd vss sense1 qa g1o pbias pbias pd pdb tfc_ota cside=35 rlength=80
 xota2 vdd vss sense2 qb g3o pbias pbias pd pdb tfc_ota cside=70 rlength=70
 
 * ctat branch

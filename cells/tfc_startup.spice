@@ -9,7 +9,7 @@ xbuf2_p pd_int pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0
 * bias reference
 * ptat beta multiplier, so the kick threshold tracks i_p over corners
 * four times the ota's composite unit and a quarter of the resistance, so the reference runs at four
-* unit currents (about 1.1 ua) and pbias, which carries about 2 pf of ota gates, recovers quickly after start
+* unit currents (about 1.4 ua at tt) and pbias, which carries about 2 pf of ota gates, recovers quickly after start
 xref_ptop rpx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xref_pbot pbias pbias rpx vdd sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xcopy_ptop cpx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -43,9 +43,11 @@ xsu_off sx pd_int vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 * core current detectors
 * each sense device is an eighth of the m1 pair, so it carries i_p/8
 * run: one unit current sinks, so run rises above about half of i_p
-* the series device is off until pbias comes down, so run cannot disarm the kick before the ota bias is up
+* the series devices keep run low until pbias has come down and the reference has released sx, so the
+* current that the reconnected miller capacitors cause cannot disarm the kick while the bias overshoots
 xrun_enable run_top pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xrun_sense run g1 run_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrun_ready run_mid sx run_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrun_sense run g1 run_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrun_ref run nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * live: an eighth of a unit current, so live falls only below about 6 % of i_p
 xlive_sense live g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -105,6 +107,7 @@ cw_ren ren vss 2f
 cw_sx sx vss 2f
 cw_run run vss 2f
 cw_run_top run_top vss 1f
+cw_run_mid run_mid vss 1f
 cw_live live vss 2f
 cw_zero zero vss 2f
 cw_da1 da1 vss 1f
