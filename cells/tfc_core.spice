@@ -280,8 +280,8 @@ xs2sw4_0_hn s2m3_1 t2_3 sense2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.48
 xs2sw4_0_hp s2m3_1 t2_3_b sense2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * error amplifiers
-* ota2 gets a larger capacitor and a short nulling resistor, because the ctat loop has about
-* eighteen times the core loop's gain and a long resistor lifts the gain above the zero over unity
+* ota2 gets the larger capacitor, because the ctat loop has up to eighteen times the core loop's gain.
+* each nulling resistor is set against its loop, and a longer one lifts the gain above the zero over unity
 xota1 vdd vss sense1 qa g1o pbias pbias pd pdb tfc_ota cside=35 rlength=80
 xota2 vdd vss sense2 qb g3o pbias pbias pd pdb tfc_ota cside=70 rlength=70
 

@@ -15,8 +15,8 @@ xtail_bot4 tail btail tx vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=
 * input pair
 * pfet_01v8_lvt matches to 10.9 mV um, so four 20/4 units a side give 0.86 mV sigma between the sides
 * weak inversion keeps g_m high against the load and leaves tail headroom
-* the pair puts about 0.37 pF on each input, which the r1 and r2 tap muxes see
-* through about 1.5 Mohm at slow_cold, so both amplifiers need the larger miller capacitors
+* the pair puts about 0.37 pf on each input, behind the r1 and r2 tap muxes, so both amplifiers
+* need larger miller capacitors than the first small pair did
 xin_p1 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xin_n1 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xin_p2 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58

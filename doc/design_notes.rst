@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while designing the macro is kept here with its cause and its fix. Figures are from ``signoff sim signoff/tfc.toml BENCH --corner CORNER`` on the schematic unless a note says otherwise.
+Each failure met while designing the macro is kept here with its cause and its fix. Figures are from ``signoff sim signoff/tfc.toml BENCH --corner CORNER`` on the cells of their time, all schematic until the oscillator core was drawn and with tfc_mirror, tfc_timing and tfc_comp extracted after that, unless a note says otherwise. The wake-up plots come from ``make wake-plots``, which runs ``benches/wake_nodes.sp`` (the gate lines, the latch nodes, the OTA inputs, I_tot and v_cap through a cold wake and a wake after a run) at the four corners at 0, 37 and 70 °C outside CI. In its last run every one of the 24 wakes armed the kick once and never again.
 
 CTAT loop unstable with a large nulling resistor
 ------------------------------------------------
@@ -43,3 +43,70 @@ Comparator delay taken against a moving threshold
 -------------------------------------------------
 
 The first delay measure took each crossing of v_cap and v_th as a decision. The tap mux pulls v_th below v_cap for a fraction of a nanosecond each time charging starts, and that glitch counted as a decision answered a whole ramp later, so the comparator bench printed 26 ns at tt and 102 ns at fast_hot. Start-up decisions before the oscillator had settled did the same. The measure now takes V_H and V_L as the median levels of v_th in each phase, times v_cap's crossing of those levels, and leaves out decisions before 6 µs. The same records then give 10.3 ns at tt, 12.2 ns at slow_cold and 8.8 ns at fast_hot.
+
+Start-up kick in a limit cycle with OTA1
+----------------------------------------
+
+The first start-up circuit pulled the PTAT gate line down with an NMOS whenever a copy of I_P fell below a quarter of its value, and released it above half. At ss, 1.98 V and 0 °C the kick fired every 0.33 µs for as long as the record ran. Plots of the gate lines, the kick node and the OTA bias through wake-up showed the sequence. At pd falling, both Miller capacitors reconnected with their plates at vss and dragged gate_p to 0.75 V and gate_c to 0.6 V, so the core ran at many times its current before the OTA bias existed. The bias reference came up 0.45 µs later, with pbias overshooting to 0.07 V, and both OTAs slewed their gate lines past the operating point to 1.85 V. I_P collapsed, the kick fired into OTA1's output, OTA1 saturated against it, and after each release OTA1 slewed gate_p up from 0.95 to 1.65 V, past the point where I_P is zero, so the kick fired again. The kick and OTA1 fought for the same node, and the hysteresis only set the period of the cycle.
+
+The kick now drives Q1's emitter instead of the gate line. It is two unit currents from pbias into qa through a PMOS switch, so OTA1 sees Q1 above the R1 tap and pulls gate_p down itself. The kick never fights OTA1 and cannot flow before the OTA bias does. A set-reset latch in tfc_startup decides the kick. It is armed while pd is high or while I_P is below about 6 % of its value (node live), and it is disarmed once I_P passes about half its value (node run). Once disarmed it stays off through any dip that does not reach the near-zero level, until pd rises again. The run detector is fed through a PMOS on pbias and a second PMOS on the reference's start-up node, so it cannot disarm the latch before the OTA bias is up and the reference has released its start-up device. Without the second device the current that the reconnected Miller capacitors cause disarmed the latch during the bias overshoot, OTA1 then drove gate_p past the point where I_P is zero, and the latch armed a second kick at tt and slow_cold, 0 °C. The near-zero arm also covers power-up with pd held low. With these changes every wake-up at the four corners settles with one kick, and ss, 1.98 V, 0 °C settles to the 1095 ns period that the start-up bench also reaches.
+
+Miller capacitor plate held at vref in power-down
+-------------------------------------------------
+
+To keep the reconnected Miller capacitors from dragging the gate lines down at wake-up, their plates were first held at vref instead of vss in power-down. In runs of copies of the proposed netlists at the four corners, made for the review of the change, it made wake-up slower at every corner (11.1 µs against 5.3 µs at slow_cold), because the capacitor holds the gate line's voltage less that of the first-stage output n1, which is clamped to vss in power-down. Operating values of that difference run from −0.26 to +0.62 V over the corners, so vref stores the wrong charge by 0.6 to 1.5 V while vss is wrong by at most 0.6 V. OTA2 then had to slew its 7.2 pF at about 0.1 V/µs. The hold switch also conducted from vref into vdd during a supply ramp, up to 362 µA at slow_cold with vdd at 0.08 V. The plates stay held at vss.
+
+Bias reference overshoot at wake-up
+-----------------------------------
+
+The start-up device of the bias reference pulls pbias down until nbias rises. pbias carries about 2 pF of OTA gates, while the reference's own diode carried one unit current (about 0.27 µA), so pbias overshot to 0.1 V and took 0.7 µs to recover. During that time the OTAs' second-stage loads were many times too strong and slammed gate_p up, which cost about 2 µs of wake-up at slow_cold. The reference now runs at four unit currents through devices four times as wide, with a quarter of the resistance, so every bias voltage is unchanged and pbias recovers within 0.3 µs. The wakeup bench, run before the offset fix below, fell from 5.4 to 3.6 µs at slow_cold and from 5.2 to 2.4 µs at slow_cold_high, for 2 µA more supply current.
+
+A pull-up outside the model's range
+-----------------------------------
+
+The start-up node of the bias reference was pulled up by 0.42/20 µm PMOS devices. With ngspice's model checks on, every ss run stops on them with a negative Pclm, which the sign-off runs do not show because they run without model checks. The pull-up is now one 0.55/20 µm device and the sense device that overrides it is 16/1 µm. The wake-up deck at slow_cold, run once with the model checks on, completes with no fatal model error.
+
+OTA1 offset and the clock's spread
+----------------------------------
+
+The first OTA had two 5/2 µm pfet_01v8_lvt units a side and a 2/2 over 1/4 µm mirror load. The kit applies MOS mismatch as a threshold shift of A_VT/sqrt(WL), with A_VT of 10.89 mV µm for pfet_01v8_lvt and 3.36 mV µm for nfet_01v8, so the pair alone gave 3.4 mV σ and the load 1.5 mV σ at the input (its g_m is 0.73 of the pair's). Twenty seeds of the offsets bench at tt gave 3.3 mV σ for OTA1, which moved V_PTAT by 6 % σ and spread the clock over 1.45 to 2.42 MHz. The pair is now four 20/4 µm units a side (0.86 mV σ) and the load two composite units of 3/6 over 1.5/12 µm a side, whose g_m is 0.56 of the pair's (0.4 mV σ at the input). The offsets bench gives 0.86 mV σ for OTA1 and 0.91 mV σ for OTA2 over 20 seeds at tt.
+
+Strong-inversion load and the nulling zero
+------------------------------------------
+
+A strong-inversion load (2/4 over 1/16 µm) was tried first, to cut its share of the offset further. The second stage copies the load's unit, so its g_m fell to about 9.5 µS, the nulling resistors then left a right-half-plane zero below the crossover, and ctat_loop printed −48° at tt. The load is in moderate inversion instead, and the nulling resistors are sized against the new 1/g_m of the second stage.
+
+Input pair capacitance behind the tap mux
+-----------------------------------------
+
+The larger pair puts about 0.37 pF on each input, against 0.03 pF before. The R1 and R2 taps reach the inputs through four levels of minimum transmission gates in series, which sit near 0.75 V, where both devices of each gate are weak at slow_cold. They add up to about 1.5 MΩ there, and the pole of that resistance with the input capacitance, near 300 kHz, brought core_loop to 28 to 40° at slow_cold. OTA1's Miller capacitor went from a 20 to a 35 µm side, which brought the crossover to 200 to 270 kHz. The same pole made the R1 tap lag Q1's emitter by about 0.5 µs at wake-up, so at slow_cold and 0 °C OTA1 kept raising gate_p after the latch had released, I_P fell to near zero and the latch armed a second kick. The mux gates are now four times minimum width. With the faster taps, the 120 µm nulling resistor of OTA1 left the core loop's gain near unity up to 1.4 MHz at trim code 15, where ngspice's loop bench gave 43° at slow_cold. An 80 µm resistor with the same 2.45 pF gives 78 to 108° over the four corners and the three codes, and the core loop no longer rings at wake-up.
+
+Operating points of mismatch samples
+------------------------------------
+
+In some sizings Newton, gmin stepping and source stepping all failed on some seeds of the offsets bench, and ngspice's default 10 µs transient fallback returned OTA2 still settling, with offsets of −90 to −180 mV. The offsets deck sets a 200 µs fallback transient (optran), so a sample that needs it settles before its offsets are read.
+
+Bias change from the start-up rework
+------------------------------------
+
+The reworked bias reference gives 0.36 µA for each OTA bias unit at tt, where the first reference gave 0.255 µA. The tail then draws 1.45 µA and the second stage 2.17 µA, both stages' g_m rose, and the CTAT loop gain flattened above unity, so its crossover moved to 1.2 to 1.4 MHz and its margin fell to 45° at slow_cold_high. The nulling resistors were set then to 120 µm in OTA1 (80 µm since the tap muxes were widened) and 70 µm in OTA2.
+
+Wake-up at slow_cold and the CTAT loop
+--------------------------------------
+
+With the larger Miller capacitors that the offset fix needs (2.45 pF in OTA1 and 9.8 pF in OTA2), wake-up at slow_cold grew from 3.6 to about 7.3 µs, which still meets the 20 µs row but misses the 5 µs stretch goal. The plots of that corner show the core loop settled within 2.5 µs of pd falling, and the rest spent by the CTAT loop, whose R2 tap rises from 0.27 to 0.7 V over about 3 µs. At ss and 0 °C, M3 runs in strong inversion with about 1.15 V of gate drive, so g_m3·R2 is near 2 rather than the 18 of weak inversion at tt, and the loop's crossover, and with it its settling, is several times slower there than at the other corners. A smaller OTA2 capacitor (a 50 µm side) brought ctat_loop to 41° at every corner, so it was not kept. The same plots show I_tot ringing at about 1.8 MHz for three cycles after the overcurrent that the reconnected Miller capacitors cause, losing about half its amplitude each cycle, and gone before the clock's first edge. Degenerating M3 and its copy with matched resistors would make g_m3·R2 nearly equal over the corners and let OTA2 use a smaller capacitor. That change has not been made.
+
+Comparator slowed by the wiring on decide
+-----------------------------------------
+
+The first drawn comparator gave 30.4 ns at tt on its own bench against 9.6 ns for the schematic. Removing the extracted capacitance of each net in turn showed that decide, the output of the starved push-pull gain stage, costs about 0.5 ns for each fF, and it carried 14.5 fF of long metal 2 tracks running to a column of metal 3 spines at the far right of the cell. The spines now sit next to the devices that each net joins, the devices on decide are in adjacent bands on the track nearest their row, and the track beside decide is vdd rather than side_cap, whose coupling the gain stage multiplies. decide now carries 6.6 fF and the comparator takes 14.4 ns at tt in its block bench.
+
+Capacitance on v_cap from the capacitor's own wiring
+----------------------------------------------------
+
+With metal 4 over the whole capacitor block, the extraction gave 106 fF from vcap to vss and the charge ramp showed 54 fF beyond C_T against the 40 fF budget. Magic counts metal 4 over a cap_mim_m3_1 top plate as capacitance to the bottom plate, although the top plate lies between them, so most of that figure is an artefact of the extraction rather than of the silicon. The layout keeps to what the extraction sees: the four top plates are contacted only at their inner corners and joined by a small metal 4 patch, and the vcap wire leaves through a 2 µm gap over a slot in the bottom plate. The wiring on vcap is now 7.3 fF. The charge ramp still sees more capacitance than the discharge ramp, on the schematic too, because the comparator's input pair draws gate charge as v_cap approaches V_H.
+
+Mirror row too far from a substrate tap
+---------------------------------------
+
+The first mirror placed its 16 µm NMOS row more than 15 µm from the nearest substrate tap (rule LU.2), and left 0.12 µm gaps between the li of the tap strips and that of the guard ring. The band order now puts a tap strip beside every wide row, and the strips meet the ring.

@@ -107,3 +107,78 @@ The plan was reviewed by reading and calculation against the specification befor
      - serious
      - The comparator bench runs the real oscillator, so C_T is charged and discharged, and prints the worse of the delays at V_H and V_L, and the worse of their supply shifts.
      - comparator at every corner (row comparator_delay), and the tests of ``benches/measure.py``
+
+Review of the first whole circuit
+---------------------------------
+
+The first transistor-level macro was reviewed by reading its netlists, running its benches at corners outside the locked set, and plotting the internal nodes through wake-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The start-up kick and OTA1 keep a limit cycle going at 0 °C. At tt, 1.8 V, 0 °C the kick fires every 0.33 µs and the periods scatter from 893 to 949 ns. At ss, 1.98 V, 0 °C the wake-up bench finds no settled period in 60 µs, or a second stable state of 1004 ns against the 1095 ns of the start-up bench. The OTA bias comes up 0.55 to 0.85 µs after pd falls.
+     - serious
+     - The kick drives Q1's emitter, so OTA1 starts the core itself, and a latch keeps it off from its first release until pd rises or I_P falls below about 6 %. It flows only once the OTA bias is up. The bias reference runs at four unit currents and is up within about 0.1 µs (design notes, "Start-up kick in a limit cycle with OTA1" and "Bias reference overshoot at wake-up").
+     - wakeup and startup at the four corners, function_tt at 0 and 70 °C with the settled-clock check, the probe plots of every corner at 0, 37 and 70 °C, and the 20-seed wakeup runs of ``make mismatch``
+   * - R18
+     - The frequency measure averaged the last periods without asking whether they agree, so function_tt was met at 0 °C while the periods scattered by 6 %.
+     - serious
+     - Every figure taken from a running clock fails when any of its last ten periods lies more than 0.2 % from their mean.
+     - the tests of ``benches/measure.py`` (a record alternating by ±5 % fails, one within ±0.15 % passes, one at ±0.25 % fails), and every clock row
+   * - R19
+     - Power-down current and wake-up were measured only from a macro that had never run (3.8 nA cold against 6.3 nA after a run at tt).
+     - minor
+     - power takes the worse of the power-down current before the first run and 5 to 15 µs after a run, and wakeup the worse of a cold wake and a wake after 10 µs of power-down that followed a run.
+     - power (row powerdown_current) and wakeup, and their tests with unequal values in both orders
+   * - R20
+     - vref and vdd enter the count directly (about 0.08 °C for each mV of vref and 0.47 °C per volt of vdd).
+     - minor
+     - The model takes vref and vdd as inputs, and the datasheet states the stability that each accuracy needs.
+     - not built yet (the model and the datasheet)
+   * - R21
+     - OTA1's input offset is 4.8 mV σ over eight seeds, so the clock spreads by 18 % at mid codes, wider than trim_r2's ±16 %.
+     - serious
+     - OTA1 and OTA2 have four 20/4 µm pfet_01v8_lvt units a side and a load of two moderate-inversion composite units a side, sized by Pelgrom, with their compensation retuned (design notes, "OTA1 offset and the clock's spread"). The offsets bench gives 0.86 mV σ for OTA1 over 20 seeds at tt.
+     - the row frequency_mismatch, the offsets bench in ``make mismatch``
+
+Review of the start-up change
+-----------------------------
+
+The start-up change of R17 was reviewed apart from its design, against the specification and the plan, by working cases through it by hand and with runs of copies of the proposed netlists at the four corners. Items that held up under those cases: the kick into Q1's emitter and the latch at every corner, pd pulsed during the start, brown-outs to 1.2 and 0.8 V at slow_cold_high, the 100 µs supply ramp with pd low, and the latch thresholds against mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The proposal held each Miller capacitor's plate at vref in power-down. The capacitor holds the gate line's voltage less that of n1, which is at vss in power-down, so vref stores the wrong charge by 0.6 to 1.5 V. At slow_cold OTA2 then slews its 7.2 pF at 0.1 V/µs and wake-up takes 11.1 µs against 5.3 µs with the plate at vss.
+     - serious
+     - Dropped. The plates stay held at vss.
+     - wakeup at the four corners
+   * - S2
+     - The vref hold switch has its body on vdd and its gate on pd_b, so during a supply ramp it conducts from vref into vdd, up to 362 µA at slow_cold with vdd at 0.08 V, and forward-biases its junction.
+     - serious
+     - Dropped with S1.
+     - the change was not built
+   * - S3
+     - The 0.42/20 µm PMOS pull-ups of the bias reference's start-up node are outside the kit model's range at ss (negative Pclm), which shows only with ngspice's model checks on.
+     - minor
+     - One 0.55/20 µm pull-up, overridden by a 16/1 µm sense device.
+     - a run of the wake-up deck at slow_cold with model checks on, outside CI, which completed with no fatal model error
+   * - S4
+     - With the bias not yet up, the run and live detectors have no sink, so the current that the reconnected Miller capacitors cause can disarm the latch before the kick has flowed.
+     - minor
+     - The run detector is fed through a PMOS whose gate is on pbias, so it cannot rise before the OTA bias is up.
+     - wakeup at the four corners and the probe plots

@@ -556,7 +556,7 @@ def tfc_timing(layout):
     centre_x, centre_y = x0 + side + gap / 2, y0 + side + gap / 2
 
     # metal 4 touches the top plates only at the inner corners, because Magic extracts metal 4 over a top plate
-    # as capacitance to the bottom plate. The bottom plate is slotted under the lead to keep the lead off it.
+    # as capacitance to the bottom plate. The bottom plate is slotted under the vcap wire to keep the wire off it.
     for i in range(2):
         for j in range(2):
             mim(d, x0 + i * (side + gap), y0 + j * (side + gap), side, (1 - i, 1 - j))

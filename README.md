@@ -13,30 +13,41 @@ charges and discharges one cap_mim_m3_1 capacitor between two taps of a resistor
  vref ──► tfc_ladder (taps at 1/2 and 5/6, tap mux) ──────────────────────── v_th ──────────────────────► tfc_comp ──► clk_out
                       ▲                                                                                          │ phase
                       └──────────────────────────────────────────────────────────────────────────────────────────┘
- tfc_startup: pd buffer, OTA bias, kick with hysteresis on the PTAT gate line, power-down clamps of the core
+ tfc_startup: pd buffer, OTA bias reference, latched kick into Q1's emitter, power-down clamps of the core
 ```
 
 ## Results
 
-All figures below come from one run of `.ci/run` (which runs `signoff run signoff/tfc.toml`) in a clean clone on 2026-12-22, on the schematic netlists (nothing is drawn yet), with trim codes at mid range (8) unless the row says otherwise. The corners are tt (1.8 V, 37 °C, vref 1.2 V), slow_cold (ss, 1.62 V, 0 °C, vref 1.23 V, high resistors and capacitors) and fast_hot (ff, 1.98 V, 70 °C, vref 1.17 V, low resistors and capacitors). A row marked with a temperature runs at that temperature at every corner, and the others at the corner's own temperature.
+All figures below come from one run of `.ci/run` in a clean clone on 2026-12-23, with trim codes at mid range (8) unless the row says otherwise. The corners are tt (1.8 V, 37 °C, vref 1.2 V), slow_cold (ss, 1.62 V, 0 °C, vref 1.23 V, high resistors and capacitors), slow_cold_high (ss, 1.98 V, 0 °C, vref 1.23 V, high resistors and capacitors) and fast_hot (ff, 1.98 V, 70 °C, vref 1.17 V, low resistors and capacitors). A row marked with a temperature runs at that temperature at every corner, and the others at the corner's own temperature. Every bench of the macro simulates tfc_mirror, tfc_timing and tfc_comp extracted from their layout (capacitance only) and the other cells from their schematics with estimated wire loads. signoff labels such a figure "schematic", because not every cell is drawn.
 
-| Row | Limit | tt | slow_cold | fast_hot | Source |
+| Row | Limit | tt | slow_cold | slow_cold_high | fast_hot |
 |---|---|---|---|---|---|
-| comparator_delay, at 37 °C | ≤ 20 ns | 10.27 | 12.24 | 8.78 | schematic (the row asks for the extracted layout) |
-| frequency, at 37 °C | 1.2 to 3 MHz | 1.911 | 1.482 | 2.519 | schematic |
-| sensitivity, at 37 °C | 0.8 to 1.5 %/°C | 1.019 | 1.021 | 1.024 | schematic |
-| supply_period, at 37 °C | ≤ 0.5 % | 0.170 | | | schematic |
-| wakeup | ≤ 20 µs (stretch 5) | 4.39 | 6.03 | 3.09 | schematic |
-| active_power, at 37 °C | ≤ 120 µW | 81.8 | | | schematic |
-| powerdown_current, at 37 °C | ≤ 50 nA | 3.85 | | | schematic |
-| function_tt, at 0 and 70 °C | 1.0 to 3.5 MHz | 1.084 and 2.540 | | | schematic |
-| core_stability | ≥ 45° | 85.1 | 80.4 | 82.1 | schematic |
-| ctat_stability | ≥ 45° | 60.7 | 51.3 | 65.2 | schematic |
-| startup | ≤ 20 µs | 0.83 | 1.40 | 0.43 | schematic |
+| comparator_delay, at 37 °C | ≤ 20 ns | 14.44 | 16.98 | 16.94 | 12.44 |
+| frequency, at 37 °C | 1.2 to 3 MHz | 1.854 | 1.440 | 1.444 | 2.432 |
+| frequency_mismatch, at 37 °C, 10 seeds | mean ± 3σ inside 1.2 to 3 MHz | 1.621 to 2.019 | | | |
+| sensitivity, at 37 °C | 0.8 to 1.5 %/°C | 1.003 | 1.008 | 1.002 | 1.005 |
+| supply_period, at 37 °C | ≤ 0.5 % | 0.018 | | | |
+| wakeup | ≤ 20 µs (stretch 5) | 3.64 | 7.49 | 6.05 | 2.58 |
+| active_power, at 37 °C | ≤ 120 µW | 89.8 | | | |
+| powerdown_current, at 37 °C | ≤ 50 nA | 7.72 | | | |
+| function_tt, at 0 and 70 °C | 1.0 to 3.5 MHz | 1.145 and 2.451 | | | |
+| core_stability | ≥ 45° | 83.2 | 93.6 | 87.5 | 78.1 |
+| ctat_stability | ≥ 45° | 69.6 | 68.9 | 69.6 | 69.6 |
+| startup | ≤ 20 µs | 1.20 | 2.77 | 1.66 | 0.81 |
 
-The same run prints these figures beside the rows: OTA1's input shift from 1.62 to 1.98 V is 11.3 µV at tt (supply, ota_shift_uv), and the comparator delay moves 0.04 ns at tt, 0.34 ns at slow_cold and 0.15 ns at fast_hot over the same supply range (comparator, delay_shift_ns, the worse of the decisions at V_H and V_L).
+Every binding row that has a bench is met. The wake-up stretch goal of 5 µs is missed at slow_cold and slow_cold_high, where the CTAT loop settles slowly (design notes, "Wake-up at slow_cold and the CTAT loop"). wakeup is the worse of a cold wake and a wake after 10 µs of power-down that followed a run, and powerdown_current the worse of the current before the first run and after a run. Every figure taken from a running clock requires its last ten periods to lie within 0.2 % of their mean.
 
-The rows of the error model (inaccuracy, model_agreement), of the conversion logic (function, logic_bench, logic_checks, logic_reset) and of its flow (setup_slack, hold_slack, routing) have no bench yet and are listed in `signoff/pending` with the other parts not yet built: the model, tfc_ctrl, its flow, the layout and the datasheet.
+The drawn cells pass their own configurations, each with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match and one row at the four corners, in the same run:
+
+| Cell | Area | Row of its own configuration | Limit | tt | slow_cold | slow_cold_high | fast_hot |
+|---|---|---|---|---|---|---|---|
+| tfc_comp | 1035.0 µm² | comp_delay: delay at the design's ramp slope, with the tap mux, the switch drivers and 50 fF as load | ≤ 20 ns | 14.38 | 16.51 | 15.51 | 13.97 |
+| tfc_timing | 2358.9 µm² | vcap_load: capacitance on v_cap beyond C_T, from the ramps of the real mirror | ≤ 40 fF | 33.6 | 32.1 | 28.1 | 35.1 |
+| tfc_mirror | 2372.1 µm² | mirror_ratio: worst of the charge and discharge currents against 2 × I_tot, in each of 20 mismatch seeds | ≤ 9 % | 7.42 | 7.28 | 7.83 | 7.68 |
+
+The layout of the three cells is rendered in `doc/layout.png`, by `make layout`.
+
+The rows of the error model (inaccuracy, model_agreement), of the conversion logic (function, logic_bench, logic_checks, logic_reset) and of its flow (setup_slack, hold_slack, routing) have no bench yet and are listed in `signoff/pending` with the other parts not yet built: the model, tfc_ctrl, its flow and the datasheet.
 
 ## Using it
 
@@ -47,9 +58,18 @@ Two commands are needed, from the project's root:
 | `make oscillator` | Main job: the oscillator and sensitivity benches at tt, printing freq_mhz and pct_per_c |
 | `make test` | Installs the Python requirements in build/venv and runs the tests of the project's own measurements |
 
-`signoff` is a tool the project needs: it runs every bench at every corner and holds each figure to the specification's rows (`signoff run signoff/tfc.toml`, or `make signoff`). It must be installed on the machine, as must ngspice and the sky130A kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is the state of the project until the model, the logic and the layout exist. `.ci/run` installs what it needs, runs both commands' work and the whole sign-off, and prints the pending list and its wall time.
+`signoff` is a tool the project needs: it runs every bench at every corner and holds each figure to the specification's rows (`signoff run signoff/tfc.toml`, or `make signoff`). It must be installed on the machine, as must ngspice and the sky130A kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is the state of the project until the model and the logic exist. `.ci/run` installs what it needs, runs the tests, draws the layout, runs `signoff run` on every configuration in `signoff/`, and prints the verdicts, the pending list and its wall time (1183 s on 8 cores in the run above).
 
-`make trim-slowest` simulates the slowest permitted trim pair (trim_r1 = 15, trim_r2 = 0) at 0 °C at slow_cold and records the frequency in `results/trim_slowest.txt`. No row of the specification judges it, so the whole sign-off does not run it.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | Draws tfc_mirror, tfc_timing and tfc_comp into `build/gds/` with `layout/tfc_layout.py`, and renders `doc/layout.png` |
+| `make crossings` | The block benches at the crossings of the ranges (`benches/crossings.toml`) and at tt at 0 and 70 °C, recorded in `results/crossings.txt` |
+| `make mismatch` | 20 fixed mismatch seeds of oscillator, sensitivity, comparator, wakeup and offsets at tt, and of wakeup at slow_cold_high, every sample recorded in `results/mismatch.txt` |
+| `make trim-slowest` | The slowest permitted trim pair (trim_r1 = 15, trim_r2 = 0) at 0 °C at slow_cold, recorded in `results/trim_slowest.txt` |
+
+No row of the specification judges the recorded runs, so the whole sign-off does not run them.
 
 ## Pins
 
@@ -66,13 +86,13 @@ Two commands are needed, from the project's root:
 
 | Cell | Contents |
 |---|---|
-| tfc_ota | Two-stage Miller OTA, pfet_01v8_lvt input pair, self-cascoded tail and second stage, Miller capacitor and nulling resistor as parameters, disconnected in power-down |
+| tfc_ota | Two-stage Miller OTA, pfet_01v8_lvt input pair of four 20/4 µm units a side sized for 0.9 mV offset σ, self-cascoded tail and second stage, Miller capacitor and nulling resistor as parameters, disconnected in power-down |
 | tfc_core | Nine pnp_05v5_W3p40L3p40 (Q1 in the centre of a 3 × 3 array), PMOS mirror M1/M2, R1 and R2 strings of res_high_po 1.41 µm wide with 16-step sense taps, OTA1, OTA2 and M3, the summing node and the comparator bias |
-| tfc_startup | pd buffer, bias reference of both OTAs, kick with hysteresis on the PTAT gate line, power-down clamps of both gate lines |
-| tfc_mirror | Self-cascoded NMOS reference and discharge sink, cascoded PMOS charge source, each output 2 × I_tot |
-| tfc_timing | C_T (four cap_mim_m3_1 units, about 2.14 pF) and the make-before-break steering of the charge and discharge currents |
-| tfc_comp | NMOS-pair preamplifier, push-pull gain stage, inverters and clock buffer |
+| tfc_startup | pd buffer, bias reference of both OTAs, a kick into Q1's emitter decided by a latch that is armed in power-down or near zero current and disarmed once the core runs, power-down clamps of both gate lines |
+| tfc_mirror | Self-cascoded NMOS reference and discharge sink, cascoded PMOS charge source, each output 2 × I_tot (drawn) |
+| tfc_timing | C_T (four cap_mim_m3_1 units, about 2.14 pF) and the make-before-break steering of the charge and discharge currents (drawn) |
+| tfc_comp | NMOS-pair preamplifier, push-pull gain stage, inverters and clock buffer (drawn) |
 | tfc_ladder | Six res_high_po units from vref with taps at 1/2 and 5/6, the tap mux and the power-down switch |
 | tfc_top | One instance of each, included by the benches |
 
-The leaf cells are listed to sign-off in `signoff/tfc.toml`; tfc_core and tfc_top are parents and are included by the decks. Design failures met on the way are in `doc/design_notes.rst`, and the review of the plan with the bench that covers each finding is in `doc/design_review.rst`.
+The leaf cells are listed to sign-off in `signoff/tfc.toml`. tfc_core and tfc_top are parents and are included by the decks. The drawn cells have their layout key there, so every bench simulates them extracted, and each has its own configuration of kind analog (`signoff/tfc_comp.toml`, `signoff/tfc_timing.toml`, `signoff/tfc_mirror.toml`). Their schematics carry no estimated wire loads, which the extraction replaces. Design failures met on the way are in `doc/design_notes.rst`, and the review of the plan with the bench that covers each finding is in `doc/design_review.rst`.
