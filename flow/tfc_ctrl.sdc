@@ -2,7 +2,8 @@ current_design tfc_ctrl
 
 # clocks
 create_clock -name clk_ref -period 1000.0 [get_ports clk_ref]
-create_clock -name clk_osc -period 285.7 [get_ports clk_osc]
+# 5 MHz covers the fastest trim pair, 4.5 MHz at fast_hot and 70 C
+create_clock -name clk_osc -period 200.0 [get_ports clk_osc]
 set_clock_uncertainty 0.25 [all_clocks]
 
 # the clocks are unrelated and every crossing is untimed, because window_enable and the Gray

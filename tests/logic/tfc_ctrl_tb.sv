@@ -7,6 +7,8 @@ module tfc_ctrl_tb;
   localparam int MIN_WINDOW = 8;
   localparam real SLOWEST_MHZ = 0.30775;
   localparam real FASTEST_MHZ = 3.5;
+  // fastest trim pair (trim_r1 0, trim_r2 15) at fast_hot and 70 C
+  localparam real TRIM_FASTEST_MHZ = 4.5;
   localparam int RANDOM_CONVERSIONS = 1500;
   localparam int STIR_STEPS = 3000;
   // simulated clk_ref cycles before the bench gives up
@@ -358,6 +360,7 @@ module tfc_ctrl_tb;
     convert("stopped clock after reset", 0.0, 20, 50);
     convert("3.5 MHz, default blank, window 50", FASTEST_MHZ, 20, 50);
     convert("3.5 MHz, window 5000", FASTEST_MHZ, 20, 5000);
+    convert("4.5 MHz, window 5000", TRIM_FASTEST_MHZ, 20, 5000);
     convert("stopped clock after a full count", 0.0, 20, 5000);
     convert("0.31 MHz, window 8", SLOWEST_MHZ, 20, 8);
     convert("0.31 MHz, window 50", SLOWEST_MHZ, 0, 50);

@@ -1,0 +1,21 @@
+tfc oscillator at 70 C with the fastest trim pair, trim_r1 at 0 and trim_r2 at 15
+.include ../cells/tfc_top.spice
+.include macro.inc
+
+vdd vdd 0 {vdd}
+vpd pd_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+rpd pd_source pd 1k
+
+.control
+set num_threads=1
+save clk_out
+alterparam r2_bit0=1
+alterparam r2_bit1=1
+alterparam r2_bit2=1
+alterparam r1_bit3=0
+reset
+option temp=70
+tran 0.5n 25u 0 1n
+wrdata clock.txt v(clk_out)
+.endc
+.end
