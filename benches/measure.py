@@ -271,6 +271,124 @@ def loop(args):
     return {"phase_margin_deg": min(margins)}
 
 
+VCD_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def read_vcd(path):
+    """Changes of the one-bit signals of a VCD file, by name, each a list of (time in s, value)."""
+    try:
+        with open(path) as handle:
+            words = handle.read().split()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from None
+
+    def section(start):
+        try:
+            stop = words.index("$end", start)
+        except ValueError:
+            raise RecordError(f"{path}: {words[start - 1]} has no $end") from None
+        return words[start:stop], stop + 1
+
+    scale, names, changes, now, position, header = None, {}, {}, 0.0, 0, True
+    while position < len(words):
+        word = words[position]
+        position += 1
+        if header:
+            if word in ("$date", "$version", "$comment", "$scope", "$upscope"):
+                _, position = section(position)
+            elif word == "$timescale":
+                body, position = section(position)
+                text = "".join(body)
+                number = text.rstrip("munpfs")
+                if text[len(number):] not in VCD_UNITS or number not in ("1", "10", "100"):
+                    raise RecordError(f"{path}: timescale {' '.join(body)!r} is not understood")
+                scale = int(number) * VCD_UNITS[text[len(number):]]
+            elif word == "$var":
+                body, position = section(position)
+                if len(body) < 4 or body[1] != "1":
+                    raise RecordError(f"{path}: only one-bit signals are read, not {' '.join(body)!r}")
+                names[body[2]] = body[3]
+                changes[body[3]] = []
+            elif word == "$enddefinitions":
+                _, position = section(position)
+                header = False
+            else:
+                raise RecordError(f"{path}: {word!r} in the header is not understood")
+        elif word in ("$dumpvars", "$dumpall", "$dumpon", "$dumpoff", "$end"):
+            continue
+        elif word.startswith("#") and word[1:].isdigit():
+            moment = int(word[1:]) * scale
+            if moment < now:
+                raise RecordError(f"{path}: time runs backwards at {word}")
+            now = moment
+        elif word[0] in "01xXzZ" and word[1:] in names:
+            changes[names[word[1:]]].append((now, word[0].lower()))
+        else:
+            raise RecordError(f"{path}: {word!r} is not a value change")
+
+    if header or scale is None or not names:
+        raise RecordError(f"{path}: the header is incomplete")
+    return changes
+
+
+def value_at(changes, moment):
+    """Value of a signal once every change up to moment has been made, or None before the first."""
+    value = None
+    for when, new in changes:
+        if when > moment:
+            break
+        value = new
+    return value
+
+
+def transitions(changes, old, new):
+    """Times at which a signal goes from old to new."""
+    found, previous = [], None
+    for when, value in changes:
+        if previous == old and value == new:
+            found.append(when)
+        previous = value
+    return found
+
+
+def conversion(args):
+    """Count read at ready against the rising clock edges that fall inside the logic's own window."""
+    time, (clock,) = read_record(args.clock, 1)
+    signals = read_vcd(args.logic)
+    bits = [f"count{bit}" for bit in range(args.bits)]
+    missing = [name for name in ("ready", "window", *bits) if name not in signals]
+    if missing:
+        raise RecordError(f"{args.logic}: no {', '.join(missing)}, so the count was never read")
+
+    rises = transitions(signals["ready"], "0", "1")
+    if not rises:
+        raise RecordError(f"{args.logic}: ready never rose")
+    ready = rises[0]
+    values = [value_at(signals[name], ready) for name in bits]
+    if any(value not in ("0", "1") for value in values):
+        raise RecordError(f"{args.logic}: the count at ready is {''.join(v or '?' for v in reversed(values))}, "
+                          f"so the count was never read")
+    count = sum(1 << bit for bit, value in enumerate(values) if value == "1")
+
+    opened = [when for when in transitions(signals["window"], "0", "1") if when <= ready]
+    if not opened:
+        raise RecordError(f"{args.logic}: the window never opened before ready")
+    opened = opened[-1]
+    closed = [when for when in transitions(signals["window"], "1", "0") if opened < when <= ready]
+    if not closed:
+        raise RecordError(f"{args.logic}: the window did not close before ready")
+    closed = closed[0]
+    if time[0] > opened or time[-1] < closed:
+        raise RecordError(f"{args.clock} does not cover the window from {opened:g} to {closed:g} s")
+
+    edges = crossings(time, clock, args.level)
+    inside = int(np.count_nonzero((edges > opened) & (edges < closed)))
+    if inside == 0:
+        raise RecordError("no clock edge inside the window, so the oscillator did not run")
+    return {"count": count, "window_edges": inside, "window_us": 1e6 * (closed - opened),
+            "count_error": abs(count - inside)}
+
+
 def parser():
     main = argparse.ArgumentParser(description=__doc__)
     commands = main.add_subparsers(dest="command", required=True)
@@ -327,6 +445,13 @@ def parser():
     command.add_argument("--idle", type=float, nargs=2, action="append", required=True, metavar=("FROM", "TO"),
                          help="a power-down window; repeat for more, and the worst is pd_na")
     command.set_defaults(run=power)
+
+    command = commands.add_parser("conversion")
+    command.add_argument("clock", help="clk_out of the macro")
+    command.add_argument("logic", help="VCD of ready, window and count0 up of the logic")
+    command.add_argument("--level", type=float, required=True, help="clock threshold, V")
+    command.add_argument("--bits", type=int, default=16, help="width of the count")
+    command.set_defaults(run=conversion)
     return main
 
 

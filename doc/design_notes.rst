@@ -110,3 +110,23 @@ Mirror row too far from a substrate tap
 ---------------------------------------
 
 The first mirror placed its 16 µm NMOS row more than 15 µm from the nearest substrate tap (rule LU.2), and left 0.12 µm gaps between the li of the tap strips and that of the guard ring. The band order now puts a tap strip beside every wide row, and the strips meet the ring.
+
+Comparator delay against supply at the sf corners
+-------------------------------------------------
+
+The crossing runs (``make crossings``, ``results/crossings.txt``) meet every row at the seven extra corners, but the comparator's delay_shift_ns reaches 3.64 ns at sf, against 0.37 ns budgeted and 0.37 to 0.95 ns at the other corners. At sf the slow NMOS sink and the fast PMOS pull-up of the push-pull gain stage are unbalanced, so one decision depends on how far decide must swing, and that swing scales with vdd. The supply row is judged at tt only, where the period changes by 0.018 %. At sf the 4 t_d term alone would move the period by about 2.7 % over 1.62 to 1.98 V. No change has been made for it. The datasheet's supply regulation figure is taken from the tt corner and says so.
+
+Fastest trim pair above the logic's clock
+-----------------------------------------
+
+The plan timed the counter in tfc_ctrl for a clk_osc of at most 3.5 MHz. trim_r1 = 0 with trim_r2 = 15 gives 4.50 MHz at fast_hot and 70 °C (``make trim-fastest``, ``results/trim_fastest.txt``). The flow now constrains clk_osc at 5 MHz, and the logic testbench has a directed case at 4.5 MHz.
+
+Icarus and the logic testbenches
+--------------------------------
+
+Icarus 13 evaluated ``$isunknown`` wrongly inside an ``if`` and flagged outputs such as 16'h7fff as unknown, so the first full run of the testbench reported 425,188 false failures. The checks use a reduction XOR compared with ``1'bx`` instead. tfc_ctrl first had no ``timescale``, so Icarus gave it 1 s units, and the co-simulation in ngspice takes its time step from that unit. The file now sets 1 ns / 1 ps. A random stimulus that held start high chained conversions without end, so the stimulus stops after 3000 steps and a conversion still running 4000 steps later counts as a failure.
+
+Hold slack of the conversion logic
+----------------------------------
+
+With the flow's hold margin at 0.1 ns the routed design kept only 0.099 ns of hold slack at the fast corner. The margin is 0.2 ns, which leaves 0.19 ns after routing.

@@ -359,3 +359,124 @@ def test_loop_with_a_missing_or_garbled_record_fails(tmp_path):
                     (voltage,), (current, voltage)):
         code, figures, error = run("loop", *records)
         assert code == 1 and not figures and error
+
+
+
+def write_vcd(path, signals, timescale="1 ps"):
+    """VCD of one-bit signals, each a list of (time in s, value), with every signal 0 at time zero."""
+    identifiers = {name: chr(33 + k) for k, name in enumerate(signals)}
+    unit = {"1 ps": 1e-12, "1 ns": 1e-9}[timescale]
+    lines = [f"$timescale {timescale} $end"]
+    lines += [f"$var wire 1 {identifiers[name]} {name} $end" for name in signals]
+    lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{identifiers[name]}" for name in signals] + ["$end"]
+    events = sorted((round(when / unit), value + identifiers[name])
+                    for name, changes in signals.items() for when, value in changes)
+    for tick in sorted({tick for tick, _ in events}):
+        lines.append(f"#{tick}")
+        lines += [change for when, change in events if when == tick]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def logic_signals(count, opened, closed, ready):
+    """ready rising at ready, with the count loaded at the same moment, and the window."""
+    signals = {"ready": [(ready, "1")], "window": [(opened, "1"), (closed, "0")]}
+    signals |= {f"count{bit}": [(ready, "1")] if count >> bit & 1 else [] for bit in range(16)}
+    return signals
+
+
+CLOCK_EDGES = edges_from([500e-9] * 60, start=2e-6)
+
+
+def conversion_run(tmp_path, signals, timescale="1 ps", clock=None):
+    if clock is None:
+        clock = write(tmp_path / "clock.txt", *square_wave(CLOCK_EDGES))
+    logic = write_vcd(tmp_path / "logic.vcd", signals, timescale)
+    return run("conversion", clock, logic, "--level", 0.9)
+
+
+def test_conversion_counts_the_rising_edges_inside_the_window(tmp_path):
+    # the window opens just after rising edge 4 and closes between falling edge 40 and rising edge 41,
+    # so rising edges 5 to 40 are inside (36), and falling edges 4 to 40 would be 37
+    opened, closed = CLOCK_EDGES[4] + 1e-9, CLOCK_EDGES[40] + 250e-9
+    for count, error in ((36, 0), (37, 1), (35, 1)):
+        code, figures, stderr = conversion_run(tmp_path, logic_signals(count, opened, closed, CLOCK_EDGES[45]))
+        assert code == 0, stderr
+        assert figures["window_edges"] == 36
+        assert figures["count"] == count
+        assert figures["count_error"] == error
+        assert figures["window_us"] == pytest.approx((closed - opened) * 1e6, abs=1e-6)
+
+
+def test_conversion_window_just_before_an_edge_takes_that_edge(tmp_path):
+    signals = logic_signals(36, CLOCK_EDGES[4] - 1e-9, CLOCK_EDGES[39] + 1e-9, CLOCK_EDGES[45])
+    code, figures, stderr = conversion_run(tmp_path, signals)
+    assert code == 0, stderr
+    assert figures["window_edges"] == 36 and figures["count_error"] == 0
+
+
+def test_conversion_reads_the_count_at_ready_in_bit_order(tmp_path):
+    # 37 is 0b100101, which read in reverse bit order is 42496; the count clears 1 us after ready
+    ready = CLOCK_EDGES[45]
+    signals = logic_signals(37, CLOCK_EDGES[3] + 1e-9, CLOCK_EDGES[40] + 1e-9, ready)
+    for bit in (0, 2, 5):
+        signals[f"count{bit}"].append((ready + 1e-6, "0"))
+    code, figures, stderr = conversion_run(tmp_path, signals)
+    assert code == 0, stderr
+    assert figures["count"] == 37 and figures["window_edges"] == 37 and figures["count_error"] == 0
+
+
+def test_conversion_takes_the_time_unit_of_the_record(tmp_path):
+    signals = logic_signals(20, CLOCK_EDGES[10] + 10e-9, CLOCK_EDGES[30] + 10e-9, CLOCK_EDGES[50] + 10e-9)
+    code, figures, stderr = conversion_run(tmp_path, signals, timescale="1 ns")
+    assert code == 0, stderr
+    assert figures["window_edges"] == 20 and figures["count_error"] == 0
+
+
+def test_conversion_fails_when_ready_never_rose_or_the_window_stays_open(tmp_path):
+    signals = logic_signals(36, CLOCK_EDGES[4] + 1e-9, CLOCK_EDGES[40] + 1e-9, CLOCK_EDGES[45])
+    signals["ready"] = []
+    code, figures, error = conversion_run(tmp_path, signals)
+    assert code == 1 and not figures and "ready never rose" in error
+
+    signals = logic_signals(36, CLOCK_EDGES[4] + 1e-9, CLOCK_EDGES[40] + 1e-9, CLOCK_EDGES[30])
+    code, figures, error = conversion_run(tmp_path, signals)
+    assert code == 1 and not figures and "did not close" in error
+
+
+def test_conversion_fails_when_the_count_was_never_read(tmp_path):
+    signals = logic_signals(36, CLOCK_EDGES[4] + 1e-9, CLOCK_EDGES[40] + 1e-9, CLOCK_EDGES[45])
+    signals["count3"] = [(0.0, "x")]
+    code, figures, error = conversion_run(tmp_path, signals)
+    assert code == 1 and not figures and "count was never read" in error
+
+    signals = logic_signals(36, CLOCK_EDGES[4] + 1e-9, CLOCK_EDGES[40] + 1e-9, CLOCK_EDGES[45])
+    del signals["count3"]
+    code, figures, error = conversion_run(tmp_path, signals)
+    assert code == 1 and not figures and "count was never read" in error
+
+
+def test_conversion_fails_when_no_edge_falls_inside_the_window(tmp_path):
+    time = np.linspace(0, 50e-6, 501)
+    stopped = write(tmp_path / "stopped.txt", time, np.zeros_like(time))
+    code, figures, error = conversion_run(tmp_path, logic_signals(0, 10e-6, 40e-6, 45e-6), clock=stopped)
+    assert code == 1 and not figures and "did not run" in error
+
+
+def test_conversion_with_a_missing_or_garbled_record_fails(tmp_path):
+    clock = write(tmp_path / "clock.txt", *square_wave(CLOCK_EDGES))
+    logic = write_vcd(tmp_path / "logic.vcd", logic_signals(36, CLOCK_EDGES[4] + 1e-9, CLOCK_EDGES[40] + 1e-9,
+                                                            CLOCK_EDGES[45]))
+    for records in ((clock, CASES / "no_such_record.vcd"), (CASES / "garbled_record.txt", logic),
+                    (CASES / "no_such_record.txt", logic)):
+        code, figures, error = run("conversion", *records, "--level", 0.9)
+        assert code == 1 and not figures and error
+
+    # the garbled case holds a one-bit count, and passes once its stray line is taken out
+    garbled = (CASES / "garbled_logic.vcd").read_text()
+    code, figures, error = run("conversion", clock, CASES / "garbled_logic.vcd", "--level", 0.9, "--bits", 1)
+    assert code == 1 and not figures and "not a value change" in error
+    mended = tmp_path / "mended.vcd"
+    mended.write_text("\n".join(line for line in garbled.splitlines() if "warning" not in line) + "\n")
+    code, figures, error = run("conversion", clock, mended, "--level", 0.9, "--bits", 1)
+    assert code == 0, error

@@ -1,0 +1,451 @@
+"""Model bench: block simulations of the corner and sample that signoff gives, then the model's figures."""
+
+import argparse
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import equations as eq
+from . import noise
+from .ramp import analyse, measure
+from .records import RecordError, check_log, match_column, read_named, read_rows
+
+ROOT = Path.cwd()
+BENCHES = ROOT / "benches"
+SUPPLY_RANGE = (1.62, 1.98)
+
+CORE_COLUMNS = ("temp", "vdd", "vbe1", "delta_vbe", "offset1", "vr1", "vr2", "offset2", "i_p", "i_c",
+                "i_tot", "i_comp", "i_kick")
+
+# an operating point with a larger amplifier input error, or with the kick still on, has not settled
+MAX_OFFSET = 0.02
+MAX_KICK = 1e-9
+
+# the spectra of flicker noise are integrated from 0.1 Hz, a drift time of 10 s
+NOISE_LOW_HZ = 0.1
+
+
+class Corner:
+    def __init__(self, environment, span):
+        try:
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.header = Path(environment["SIGNOFF_HEADER"])
+            self.netlist = Path(environment["SIGNOFF_NETLIST"])
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.vref = float(environment["SIGNOFF_VREF"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
+        except KeyError as error:
+            raise RecordError(f"{error.args[0]} is not set; the model bench runs under signoff") from None
+        except ValueError as error:
+            raise RecordError(f"a corner variable is not a number: {error}") from None
+        self.seed = environment.get("SIGNOFF_SEED", "")
+        # a mismatch sample serves only the inaccuracy row, so it skips the supply points, the
+        # noise and the transistor oscillator that the nominal run of each corner makes
+        self.nominal = self.seed == ""
+        if span == "wide":
+            self.ramp_temps = [0, 10, 20, 30, 37, 45, 55, 70]
+        else:
+            self.ramp_temps = [30, 37, 45]
+        self.ramp_temps = sorted(set(self.ramp_temps) | {self.temp})
+        self.core_temps = sorted({0, 10, 20, 30, 32, 35, 37, 40, 42, 45, 50, 60, 70} | set(self.ramp_temps))
+        self.supplies = [supply for supply in SUPPLY_RANGE if self.nominal and abs(supply - self.vdd) > 1e-6]
+
+
+# simulation
+
+CPU_SECONDS = {}
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def write_blocks(folder, corner):
+    lines = [f".include {corner.header}", f".include {corner.netlist}", f".include {ROOT / 'cells' / 'tfc_top.spice'}"]
+    (folder / "blocks.spice").write_text("\n".join(lines) + "\n")
+
+
+def ngspice_list(values):
+    return "( " + " ".join(f"{value:.9g}" for value in values) + " )"
+
+
+def simulate(name, deck, corner, lists=None, variables=None, params=None, extra=()):
+    """Run one deck in its own folder under the run folder and return that folder."""
+    folder = corner.folder / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(BENCHES / deck, folder / deck)
+    for path in extra:
+        shutil.copy(BENCHES / path, folder / path)
+    write_blocks(folder, corner)
+
+    settings = [".control"]
+    for key, values in (lists or {}).items():
+        settings.append(f"set {key} = {ngspice_list(values)}")
+    if lists and "supplies" in lists:
+        supplies = lists["supplies"]
+        changes = [0] + [int(abs(now - before) > 1e-9) for before, now in zip(supplies[:-1], supplies[1:])]
+        if abs(supplies[0] - corner.vdd) > 1e-9:
+            raise RecordError("the first case of a deck must be at the corner's supply")
+        settings.append(f"set changes = {ngspice_list(changes)}")
+    if lists:
+        settings.append(f"set case_count = {len(next(iter(lists.values())))}")
+    for key, value in (variables or {}).items():
+        settings.append(f"set {key} = {value:.9g}")
+    settings.append(".endc")
+    for key, value in (params or {}).items():
+        settings.append(f".param {key}={value:.9g}")
+    (folder / "settings.spice").write_text("\n".join(settings) + "\n")
+
+    log = folder / "ngspice.log"
+    before = child_cpu()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    CPU_SECONDS[name] = child_cpu() - before
+    if result.returncode != 0:
+        raise RecordError(f"ngspice exited {result.returncode} on {deck}, see {log}")
+    check_log(log)
+    return folder
+
+
+# core
+
+def core_records(corner):
+    temps = corner.core_temps + [corner.temp] * len(corner.supplies)
+    supplies = [corner.vdd] * len(corner.core_temps) + corner.supplies
+    folder = simulate("core", "model_core.sp", corner, lists={"temperatures": temps, "supplies": supplies})
+    path = folder / "core.txt"
+    data = read_rows(path, len(CORE_COLUMNS), len(temps))
+    match_column(path, data[:, 0], temps)
+    match_column(path, data[:, 1], supplies)
+    table = {name: data[:, k] for k, name in enumerate(CORE_COLUMNS)}
+    if np.any(np.abs(table["offset1"]) > MAX_OFFSET) or np.any(np.abs(table["offset2"]) > MAX_OFFSET):
+        raise RecordError(f"{path}: an amplifier input error exceeds {MAX_OFFSET * 1e3:g} mV, so an operating point has not settled")
+    if np.any(np.abs(table["i_kick"]) > MAX_KICK):
+        raise RecordError(f"{path}: the start-up kick still conducts at an operating point")
+    if np.any(table["i_tot"] <= 0) or np.any(table["i_p"] <= 0) or np.any(table["i_c"] <= 0):
+        raise RecordError(f"{path}: a core current is not positive")
+    return table
+
+
+def pair_excess(corner, temps, currents):
+    folder = simulate("pair", "model_pair.sp", corner, lists={"temperatures": temps, "currents": currents})
+    path = folder / "pair.txt"
+    data = read_rows(path, 2, len(temps))
+    match_column(path, data[:, 0], temps)
+    return data[:, 1] - eq.thermal_voltage(temps) * np.log(eq.EMITTER_RATIO)
+
+
+def fit_core(corner, table):
+    at_corner = np.abs(table["vdd"] - corner.vdd) < 1e-6
+    temps = table["temp"][at_corner]
+    rows = {name: values[at_corner] for name, values in table.items()}
+
+    excess = pair_excess(corner, temps, rows["i_p"])
+    copies, *_ = np.linalg.lstsq(np.column_stack([rows["i_p"], -rows["i_c"]]), rows["i_tot"], rcond=None)
+    core = eq.Core(vbe=tuple(eq.fit_vbe(temps, rows["vbe1"])),
+                   pair_excess=eq.fit_quadratic(temps, excess),
+                   offset1=eq.fit_quadratic(temps, rows["offset1"]),
+                   offset2=eq.fit_quadratic(temps, rows["offset2"]),
+                   r1=eq.fit_resistor(temps, rows["vr1"] / rows["i_p"]),
+                   r2=eq.fit_resistor(temps, rows["vr2"] / rows["i_c"]),
+                   copy_ptat=copies[0], copy_ctat=copies[1], vdd=corner.vdd)
+
+    at_temp = np.abs(table["temp"] - corner.temp) < 1e-6
+    if np.count_nonzero(at_temp) > 1:
+        supply = table["vdd"][at_temp]
+        core.offset1_per_volt = np.polyfit(supply, table["offset1"][at_temp], 1)[0]
+        core.offset2_per_volt = np.polyfit(supply, table["offset2"][at_temp], 1)[0]
+        ratio = table["i_tot"][at_temp] / (core.copy_ptat * table["i_p"][at_temp] - core.copy_ctat * table["i_c"][at_temp])
+        slope, intercept = np.polyfit(supply, ratio, 1)
+        core.supply_gain = slope / (intercept + slope * corner.vdd)
+
+    residuals = {
+        "vbe_uv": 1e6 * np.max(np.abs(eq.vbe_of(core.vbe, temps) - rows["vbe1"])),
+        "i_tot_pct": 100 * np.max(np.abs(core.currents(temps, corner.vdd)[2] / rows["i_tot"] - 1)),
+        "core_pair_uv": 1e6 * np.max(np.abs(rows["delta_vbe"] - core.delta_vbe(temps))),
+    }
+    return core, residuals
+
+
+# oscillator
+
+def oscillator_cases(corner, table):
+    cases = [(temp, corner.vdd) for temp in corner.ramp_temps] + [(corner.temp, supply) for supply in corner.supplies]
+    currents, biases = [], []
+    for temp, supply in cases:
+        row = np.nonzero((np.abs(table["temp"] - temp) < 1e-6) & (np.abs(table["vdd"] - supply) < 1e-6))[0]
+        if len(row) != 1:
+            raise RecordError(f"no core operating point at {temp:g} C and {supply:g} V for the ramp")
+        currents.append(table["i_tot"][row[0]])
+        biases.append(table["i_comp"][row[0]])
+    return cases, currents, biases
+
+
+def ramp_window(corner, current):
+    """Start of the decisions that are measured, and end of the record, from a rough period: 2.4 pF
+    (C_T at its high corner and its wiring) over the ladder's span at 2 I_tot each way, plus 100 ns
+    of loop delay. Two periods settle the start, and five are measured."""
+    period = 2 * 2.4e-12 * (corner.vref / 3) / (2 * current) + 100e-9
+    start = 1e-6 + 2 * period
+    return start, start + 5 * period
+
+
+def oscillator_records(corner, table):
+    cases, currents, biases = oscillator_cases(corner, table)
+    windows = [ramp_window(corner, current) for current in currents]
+    folder = simulate("ramp", "model_ramp.sp", corner, lists={
+        "temperatures": [temp for temp, _ in cases], "supplies": [supply for _, supply in cases],
+        "currents": currents, "biases": biases, "saves": [start - 0.5e-6 for start, _ in windows],
+        "stops": [stop for _, stop in windows]})
+    results = []
+    for number, ((temp, supply), current, (start, _)) in enumerate(zip(cases, currents, windows), 1):
+        path = folder / f"ramp{number}"
+        data = read_rows(path, 10)
+        time = data[:, 0]
+        if np.any(data[:, 0::2] != time[:, None]) or np.any(np.diff(time) < 0):
+            raise RecordError(f"{path}: the time columns differ or run backwards")
+        try:
+            figures = analyse(time, data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9], supply, start=start)
+        except measure.RecordError as error:
+            raise RecordError(f"{path}: {error}") from None
+        figures.update(temp=temp, vdd=supply, i_tot=current)
+        results.append(figures)
+    return results
+
+
+def fit_oscillator(corner, results):
+    def figures_of(result):
+        return {
+            "charge_ratio": result["charge_current"] / result["i_tot"],
+            "discharge_ratio": result["discharge_current"] / result["i_tot"],
+            "charge_capacitance": result["charge_capacitance"],
+            "discharge_capacitance": result["discharge_capacitance"],
+            "ladder_ratio": (result["high"] - result["low"]) / corner.vref,
+            "delay_high": result["delay_high"],
+            "delay_low": result["delay_low"],
+        }
+
+    at_corner = [result for result in results if abs(result["vdd"] - corner.vdd) < 1e-6]
+    curves = {name: eq.TemperatureCurve([result["temp"] for result in at_corner],
+                                        [figures_of(result)[name] for result in at_corner])
+              for name in eq.OSCILLATOR_FIGURES}
+    oscillator = eq.Oscillator(curves=curves, vdd=corner.vdd)
+
+    at_temp = [result for result in results if abs(result["temp"] - corner.temp) < 1e-6]
+    if len(at_temp) > 1:
+        supply = [result["vdd"] for result in at_temp]
+        oscillator.per_volt = {name: np.polyfit(supply, [figures_of(result)[name] for result in at_temp], 1)[0]
+                               for name in eq.OSCILLATOR_FIGURES}
+    return oscillator
+
+
+# transistor period
+
+def transistor_period(corner, model_period, temp=None, name="oscillator"):
+    # 10 us covers pd, the slowest wake-up of any corner and margin, then 14 periods leave 10 settled ones
+    stop = 10e-6 + 14 * model_period
+    temp = corner.temp if temp is None else temp
+    folder = simulate(name, "model_oscillator.sp", corner, variables={"temperature": temp, "stop": stop},
+                      extra=["macro.inc"])
+    try:
+        return measure.settled_period(str(folder / "clock.txt"), corner.vdd / 2, 10, 0.2)
+    except measure.RecordError as error:
+        raise RecordError(str(error)) from None
+
+
+# noise estimate
+
+def spectrum(path, columns):
+    data = read_rows(path, 2 * columns)
+    frequency = data[:, 0]
+    if np.any(data[:, 0::2] != frequency[:, None]):
+        raise RecordError(f"{path}: the frequency columns differ")
+    return frequency, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def noise_estimate(corner, converter, core_table):
+    """Temperature noise of one 5 ms conversion, in °C rms: the core's and mirror's noise on I_osc
+    averaged over the window, and the comparator's jitter summed over its decisions."""
+    window = eq.window_seconds()
+    temp = corner.temp
+    row = np.nonzero((np.abs(core_table["temp"] - temp) < 1e-6) & (np.abs(core_table["vdd"] - corner.vdd) < 1e-6))[0][0]
+
+    folder = simulate("core_noise", "model_core_noise.sp", corner, variables={"temperature": temp})
+    i_osc = read_named(folder / "core_noise_op.txt", ["i_osc"])["i_osc"]
+    if i_osc <= 0:
+        raise RecordError(f"{folder / 'core_noise_op.txt'}: I_osc is not positive")
+    frequency, (total, pnp_flicker, resistor) = spectrum(folder / "core_noise.txt", 3)
+    if not np.all(resistor > 0):
+        raise RecordError(f"{folder}: the R2 unit makes no thermal noise, so the poly resistors are silent")
+    if not np.all(pnp_flicker > 0):
+        raise RecordError(f"{folder}: the pnp array makes no flicker noise")
+    high = frequency[-1]
+    relative = np.sqrt(noise.window_average_power(frequency, total, window, NOISE_LOW_HZ, high)) / i_osc
+    relative_pnp = np.sqrt(noise.window_average_power(frequency, pnp_flicker, window, NOISE_LOW_HZ, high)) / i_osc
+
+    folder = simulate("comparator_noise", "model_comparator_noise.sp", corner,
+                      variables={"temperature": temp}, params={"icomp": core_table["i_comp"][row]})
+    frequency, (output, referred) = spectrum(folder / "comparator_noise.txt", 2)
+    gain = np.sqrt(output[0] / referred[0])
+    f_osc = converter.frequency(temp, corner.vdd, corner.vref)
+    # noise slower than half a period moves V_H and V_L alike and leaves the period
+    decision_v = np.sqrt(noise.band_power(frequency, output, f_osc / 2, frequency[-1])) / gain
+    _, _, i_tot = converter.core.currents(temp, corner.vdd)
+    slope = (converter.oscillator.figure("charge_ratio", temp, corner.vdd) * i_tot
+             / converter.oscillator.figure("charge_capacitance", temp, corner.vdd))
+    decision_s = decision_v / slope
+
+    def counts(scale=1.0, at=temp):
+        return converter.frequency(at, corner.vdd, corner.vref, scale) * window
+
+    per_degree = counts(at=temp + 0.5) - counts(at=temp - 0.5)
+    per_log_current = (counts(1.001) - counts(0.999)) / 0.002
+    core_c = relative * per_log_current / per_degree
+    pnp_c = relative_pnp * per_log_current / per_degree
+    comparator_c = f_osc * noise.accumulated_jitter(decision_s, f_osc, window) / per_degree
+    return {
+        "core_c": core_c, "pnp_c": pnp_c, "comparator_c": comparator_c,
+        "total_c": np.hypot(core_c, comparator_c), "decision_ps": 1e12 * decision_s,
+        "decision_uv": 1e6 * decision_v, "relative_ppm": 1e6 * relative,
+    }
+
+
+# transistor sweep
+
+def sweep(converter, corner, temps):
+    """The macro's clock at each temperature beside the model's, failures listed; the number of failures."""
+    lines = ["# temp_c transistor_mhz model_mhz"]
+    failures = 0
+    for temp in temps:
+        model_period = converter.period(temp, corner.vdd, corner.vref)
+        try:
+            transistor = f"{1e-6 / transistor_period(corner, model_period, temp, f'sweep_{temp:g}'):.6f}"
+            reason = ""
+        except RecordError as error:
+            failures += 1
+            transistor, reason = "failed", f"  # {error}"
+        lines.append(f"{temp:g} {transistor} {1e-6 / model_period:.6f}{reason}")
+    (corner.folder / "sweep.txt").write_text("\n".join(lines) + "\n")
+    return failures
+
+
+# report
+
+def write_errors(converter, corner, folder):
+    grid, errors = eq.trimmed_curve(converter, corner.vdd, corner.vref)
+    np.savetxt(folder / "trim_errors.txt", np.column_stack([grid, errors]), fmt="%.2f %.6f",
+               header="temp_c error_after_fit_c")
+
+
+def curve(converter, corner, folder):
+    temps = np.arange(0, 70.01, 0.5)
+    period = converter.period(temps, corner.vdd, corner.vref)
+    counts = eq.count(1 / period)
+    offset, slope = eq.two_point_fit(*eq.count(converter.frequency(np.array(eq.CALIBRATION_C), corner.vdd, corner.vref)))
+    with open(folder / "curve.txt", "w") as handle:
+        handle.write("# temp_c period_ns freq_mhz count error_after_fit_c\n")
+        for temp, value, number in zip(temps, period, counts):
+            handle.write(f"{temp:6.1f} {value * 1e9:10.4f} {1e-6 / value:9.5f} {number:7.0f} {offset + slope * number - temp:9.4f}\n")
+
+
+def write_report(folder, corner, core, residuals, oscillator, results, figures, extra):
+    lines = [f"model of corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {corner.seed or 'none'}, "
+             f"vdd {corner.vdd:g} V, vref {corner.vref:g} V, compared at {corner.temp:g} C"]
+    v_gap, v_ref, eta = core.vbe
+    lines.append(f"core: V_BE fit v_gap {v_gap:.6f} V, {v_ref:.6f} V at 37 C, eta {eta:.4f}, largest miss {residuals['vbe_uv']:.2f} uV")
+    lines.append(f"core: pair excess over V_T ln 8 {core.pair_excess[0] * 1e6:.2f} uV at 37 C, "
+                 f"{core.pair_excess[1] * 1e6:.3f} uV/C; the core's own delta V_BE differs from the model's by up to "
+                 f"{residuals['core_pair_uv']:.2f} uV")
+    lines.append(f"core: OTA1 {core.offset1[0] * 1e6:.2f} uV, {core.offset1[1] * 1e6:.3f} uV/C, {core.offset1_per_volt * 1e6:.2f} uV/V; "
+                 f"OTA2 {core.offset2[0] * 1e6:.2f} uV, {core.offset2[1] * 1e6:.3f} uV/C, {core.offset2_per_volt * 1e6:.2f} uV/V")
+    lines.append(f"core: R1 {core.r1[0]:.2f} ohm tc1 {core.r1[1] * 1e6:.1f} ppm/C tc2 {core.r1[2] * 1e6:.3f} ppm/C2, "
+                 f"R2 {core.r2[0]:.1f} ohm tc1 {core.r2[1] * 1e6:.1f} ppm/C tc2 {core.r2[2] * 1e6:.3f} ppm/C2")
+    lines.append(f"core: copies of I_P {core.copy_ptat:.5f} and I_C {core.copy_ctat:.5f}, supply gain {core.supply_gain * 100:.4f} %/V, "
+                 f"largest miss of I_tot {residuals['i_tot_pct']:.4f} %")
+    lines.append("ramp: temp vdd i_tot_ua c_charge_pf c_discharge_pf ratio_charge ratio_discharge v_h v_l "
+                 "delay_high_ns delay_low_ns decision_rise_ns decision_fall_ns period_ns")
+    for result in results:
+        lines.append(f"ramp: {result['temp']:g} {result['vdd']:g} {result['i_tot'] * 1e6:.5f} "
+                     f"{result['charge_capacitance'] * 1e12:.5f} {result['discharge_capacitance'] * 1e12:.5f} "
+                     f"{result['charge_current'] / result['i_tot']:.5f} {result['discharge_current'] / result['i_tot']:.5f} "
+                     f"{result['high']:.5f} {result['low']:.5f} {result['delay_high'] * 1e9:.3f} {result['delay_low'] * 1e9:.3f} "
+                     f"{result['decision_rise'] * 1e9:.3f} {result['decision_fall'] * 1e9:.3f} {result['period'] * 1e9:.3f}")
+    for name, value in extra.items():
+        lines.append(f"{name}: {value}")
+    for name, value in figures.items():
+        lines.append(f"figure {name} {value:.6g}")
+    (folder / "report.txt").write_text("\n".join(lines) + "\n")
+
+
+def run(corner, sweep_temps=()):
+    core_table = core_records(corner)
+    core, residuals = fit_core(corner, core_table)
+    results = oscillator_records(corner, core_table)
+    oscillator = fit_oscillator(corner, results)
+    converter = eq.Converter(core, oscillator)
+
+    figures = {"inaccuracy_c": eq.inaccuracy(converter, corner.vdd, corner.vref)}
+    per_degree, per_mv, per_volt = eq.sensitivities(converter, corner.vdd, corner.vref)
+    figures["counts_per_c"] = per_degree
+    figures["vref_c_per_mv"] = per_mv
+    extra = {}
+    if corner.nominal:
+        figures["vdd_c_per_v"] = per_volt
+        model_period = converter.period(corner.temp, corner.vdd, corner.vref)
+        transistor = transistor_period(corner, model_period)
+        figures["period_model_ns"] = 1e9 * model_period
+        figures["period_transistor_ns"] = 1e9 * transistor
+        figures["period_error_pct"] = 100 * abs(model_period / transistor - 1)
+        estimate = noise_estimate(corner, converter, core_table)
+        figures["noise_estimate_c_rms"] = estimate["total_c"]
+        extra["noise estimate"] = (f"core and mirror {estimate['core_c']:.5f} C rms ({estimate['relative_ppm']:.3f} ppm of I_osc), "
+                                   f"of which pnp flicker {estimate['pnp_c']:.5f} C rms; comparator {estimate['comparator_c']:.6f} C rms "
+                                   f"from {estimate['decision_uv']:.1f} uV and {estimate['decision_ps']:.2f} ps a decision")
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise RecordError(f"the model's {name} is not finite")
+
+    curve(converter, corner, corner.folder)
+    write_errors(converter, corner, corner.folder)
+    extra["cpu"] = ", ".join(f"{name} {seconds:.1f} s" for name, seconds in CPU_SECONDS.items())
+    extra["cpu"] += f", {child_cpu():.1f} s in all"
+    write_report(corner.folder, corner, core, residuals, oscillator, results, figures, extra)
+    if len(sweep_temps):
+        failures = sweep(converter, corner, sweep_temps)
+        if failures:
+            raise RecordError(f"{failures} points of the transistor sweep failed, listed in {corner.folder / 'sweep.txt'}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--span", choices=["trim", "wide"], default="trim",
+                        help="temperatures of the oscillator blocks: 30 to 45 C, or 0 to 70 C for whole curves")
+    parser.add_argument("--sweep", type=float, nargs=3, metavar=("FROM", "TO", "STEP"),
+                        help="also run the macro on transistors over these temperatures, C")
+    args = parser.parse_args(argv)
+    temps = () if args.sweep is None else np.arange(args.sweep[0], args.sweep[1] + args.sweep[2] / 2, args.sweep[2])
+    try:
+        corner = Corner(os.environ, args.span)
+        figures = run(corner, temps)
+    except (RecordError, ValueError, np.linalg.LinAlgError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    if "noise_estimate_c_rms" in figures:
+        print("the noise below is an estimate from .noise spectra at the operating point, not from a transient")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"model: the block simulations took {child_cpu():.1f} s of cpu", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

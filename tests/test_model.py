@@ -1,0 +1,403 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import equations as eq  # noqa: E402
+from model import noise  # noqa: E402
+from model.ramp import analyse  # noqa: E402
+from model.records import RecordError, check_log, read_named, read_rows  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+LN8 = np.log(8)
+K_OVER_Q = eq.BOLTZMANN / eq.CHARGE
+
+
+def ideal_core(vbe_slope=-2e-3, r1=14e3, r2=288e3, supply_gain=0.0):
+    """Linear V_BE, exact (kT/q) ln 8, no offsets, no resistor drift, unit copies."""
+    t_ref = eq.REFERENCE_C + eq.ZERO_CELSIUS
+    v_ref = 0.698
+    v_gap = v_ref - vbe_slope * t_ref
+    return eq.Core(vbe=(v_gap, v_ref, 0.0), pair_excess=(0.0, 0.0, 0.0), offset1=(0.0, 0.0, 0.0),
+                   offset2=(0.0, 0.0, 0.0), r1=(r1, 0.0, 0.0), r2=(r2, 0.0, 0.0), copy_ptat=1.0, copy_ctat=1.0,
+                   vdd=1.8, supply_gain=supply_gain)
+
+
+def flat(value):
+    return eq.TemperatureCurve([30.0, 37.0, 45.0], [value] * 3)
+
+
+def ideal_oscillator(delay_high=0.0, delay_low=0.0, capacitance=2.2e-12, ratio=2.0):
+    curves = {"charge_ratio": flat(ratio), "discharge_ratio": flat(ratio),
+              "charge_capacitance": flat(capacitance), "discharge_capacitance": flat(capacitance),
+              "ladder_ratio": flat(1 / 3), "delay_high": flat(delay_high), "delay_low": flat(delay_low)}
+    return eq.Oscillator(curves=curves, vdd=1.8)
+
+
+# core and oscillator equations
+
+def test_ideal_ptat_and_vbe_give_the_known_current_slope():
+    core = ideal_core()
+    slope = (core.currents(38.0, 1.8)[2] - core.currents(36.0, 1.8)[2]) / 2
+    expected = K_OVER_Q * LN8 * (1 / 14e3 + 1 / 288e3) + 2e-3 / 288e3
+    assert slope == pytest.approx(expected, rel=1e-9)
+    i_p, i_c, i_tot = core.currents(37.0, 1.8)
+    assert i_p == pytest.approx(eq.thermal_voltage(37.0) * LN8 / 14e3, rel=1e-12)
+    assert i_tot == pytest.approx(i_p - i_c, rel=1e-12)
+
+
+def test_ideal_terms_give_the_known_sensitivities():
+    converter = eq.Converter(ideal_core(supply_gain=0.01), ideal_oscillator())
+    vref = 1.2
+    window = eq.window_seconds()
+    # f = ratio I_tot / (2 C vref / 3), linear in temperature
+    current_slope = K_OVER_Q * LN8 * (1 / 14e3 + 1 / 288e3) + 2e-3 / 288e3
+    per_degree = window * 2.0 * current_slope / (2 * 2.2e-12 * vref / 3)
+    counts = window * converter.frequency(37.0, 1.8, vref)
+    per_degree_model, per_mv, per_volt = eq.sensitivities(converter, 1.8, vref)
+    assert per_degree_model == pytest.approx(per_degree, rel=1e-6)
+    # a higher vref lowers the count, so the reading falls
+    assert per_mv == pytest.approx(-counts * 1e-3 / vref / per_degree, rel=1e-3)
+    assert per_volt == pytest.approx(counts * 0.01 / per_degree, rel=1e-6)
+
+
+def test_period_is_the_ramps_plus_four_loop_delays():
+    oscillator = ideal_oscillator(delay_high=10e-9, delay_low=10e-9)
+    i_tot = 1.8e-6
+    ramp = 2 * 2.2e-12 * 0.4 / (2 * i_tot)
+    assert oscillator.period(i_tot, 37.0, 1.8, 1.2) == pytest.approx(ramp + 40e-9, rel=1e-12)
+
+
+def test_unequal_loop_delays_are_weighted_by_the_other_ramp():
+    # charge twice as fast as discharge: the overshoot at V_H takes twice its delay to undo
+    curves = ideal_oscillator(delay_high=10e-9, delay_low=4e-9).curves
+    curves["charge_ratio"] = flat(4.0)
+    oscillator = eq.Oscillator(curves=curves, vdd=1.8)
+    i_tot = 1e-6
+    charge, discharge = 4.0 * i_tot / 2.2e-12, 2.0 * i_tot / 2.2e-12
+    expected = 0.4 / charge + 0.4 / discharge + 10e-9 * (1 + 2) + 4e-9 * (1 + 0.5)
+    assert oscillator.period(i_tot, 37.0, 1.8, 1.2) == pytest.approx(expected, rel=1e-12)
+
+
+def test_temperature_curve_passes_its_points_and_a_quadratic():
+    curve = eq.TemperatureCurve([45.0, 30.0, 37.0], [3.0 + 0.01 * 8 ** 2, 3.0 + 0.01 * 7 ** 2, 3.0])
+    assert curve(37.0) == pytest.approx(3.0)
+    assert curve(40.0) == pytest.approx(3.0 + 0.01 * 9, rel=1e-9)
+    spline = eq.TemperatureCurve([0.0, 20.0, 40.0, 70.0], [1.0, 2.0, 3.0, 4.5])
+    assert spline(20.0) == pytest.approx(2.0)
+
+
+def test_fits_recover_known_coefficients():
+    temps = np.array([0.0, 10, 20, 30, 37, 45, 60, 70])
+    coefficients = (1.2, 0.7, 3.5)
+    assert np.allclose(eq.fit_vbe(temps, eq.vbe_of(coefficients, temps)), coefficients, rtol=1e-9)
+    resistor = (288e3, 514e-6, 1.2e-6)
+    assert np.allclose(eq.fit_resistor(temps, eq.resistor_of(resistor, temps)), resistor, rtol=1e-7)
+    quadratic = (2e-6, -3e-8, 4e-10)
+    assert np.allclose(eq.fit_quadratic(temps, eq.quadratic_of(quadratic, temps)), quadratic, rtol=1e-6)
+
+
+# count and two-point fit
+
+def test_count_is_the_floor_of_the_cycles_in_the_window():
+    assert eq.count(1.8537e6) == 9268
+    assert eq.count(1.8537e6, phase=0.9) == 9269
+    with pytest.raises(ValueError):
+        eq.count(1e6, phase=1.0)
+
+
+def test_count_linear_in_temperature_reads_without_error():
+    def counts_of(temp):
+        return 9000.0 + 92.5 * (np.asarray(temp) - 37)
+    errors = eq.trimmed_errors(counts_of, eq.accuracy_grid())
+    assert np.max(np.abs(errors)) < 1e-9
+
+
+def test_floored_linear_count_misses_by_at_most_one_count():
+    def counts_of(temp):
+        return eq.count(1e6 * (1.85 + 0.0185 * (np.asarray(temp) - 37)))
+    errors = eq.trimmed_errors(counts_of, eq.accuracy_grid())
+    per_count = 1 / 92.5
+    assert per_count / 4 < np.max(np.abs(errors)) <= 1.01 * per_count
+
+
+@pytest.mark.parametrize("curvature", [0.05, -0.05, 0.1])
+def test_known_curvature_gives_its_peak_error_after_the_fit(curvature):
+    # counts = line + q (T - 37)^2, fitted at 32 and 42: the reading is off by q (T-32)(T-42)/b,
+    # whose largest magnitude over 30 to 45 C is 39 q / b, at 45 C
+    slope = 92.5
+
+    def counts_of(temp):
+        delta = np.asarray(temp) - 37
+        return 9000 + slope * delta + curvature * delta ** 2
+    grid = eq.accuracy_grid()
+    errors = eq.trimmed_errors(counts_of, grid)
+    assert eq.worst(errors) == pytest.approx(39 * curvature / slope, rel=1e-6)
+    assert grid[np.argmax(np.abs(errors))] == pytest.approx(45.0)
+
+
+@pytest.mark.parametrize("values, expected", [([0.1, -0.3, 0.2], -0.3), ([0.2, -0.3, 0.1], -0.3),
+                                              ([-0.1, 0.4, -0.35], 0.4), ([-0.35, 0.4, -0.1], 0.4)])
+def test_worst_takes_the_largest_magnitude_in_either_order(values, expected):
+    assert eq.worst(values) == expected
+
+
+def test_worst_refuses_an_empty_or_unfinished_list():
+    for values in ([], [0.1, np.nan]):
+        with pytest.raises(ValueError):
+            eq.worst(values)
+
+
+def test_equal_calibration_counts_fail():
+    with pytest.raises(ValueError):
+        eq.two_point_fit(9000, 9000)
+
+
+# noise
+
+def test_white_noise_averaged_over_a_window():
+    window = 5e-3
+    frequency = np.logspace(-2, 8, 101)
+    density = np.full_like(frequency, 4e-18)
+    power = noise.window_average_power(frequency, density, window, frequency[0], frequency[-1])
+    assert power == pytest.approx(4e-18 / (2 * window), rel=0.01)
+
+
+def test_band_power_of_a_flat_density():
+    frequency = np.array([1.0, 1e3, 1e6])
+    assert noise.band_power(frequency, np.full(3, 2e-16), 10.0, 1e5) == pytest.approx(2e-16 * (1e5 - 10), rel=1e-6)
+
+
+def test_jitter_adds_in_power_over_the_decisions():
+    assert noise.accumulated_jitter(100e-12, 2e6, 5e-3) == pytest.approx(np.sqrt(2e4) * 100e-12)
+
+
+@pytest.mark.parametrize("density", [[1e-18, -1e-18, 1e-18], [1e-18, np.nan, 1e-18], [1e-18, 0.0, 1e-18]])
+def test_a_broken_spectrum_fails(density):
+    with pytest.raises(ValueError):
+        noise.band_power(np.array([1.0, 10.0, 100.0]), np.array(density), 1.0, 100.0)
+
+
+# ramp figures
+
+def triangle(charge_slope, discharge_slope, high, low, delay_high, delay_low, decision, cycles=8, step=0.2e-9):
+    """v_cap of the loop with straight ramps that reverse a loop delay after crossing each
+    threshold, and a phase (with the threshold it selects) that answers a decision delay after it."""
+    peak = high + charge_slope * delay_high
+    trough = low - discharge_slope * delay_low
+    corners, toggles = [(0.0, trough)], []
+    moment = 0.0
+    for _ in range(cycles):
+        toggles.append(moment + (high - trough) / charge_slope + decision)
+        moment += (peak - trough) / charge_slope
+        corners.append((moment, peak))
+        toggles.append(moment + (peak - low) / discharge_slope + decision)
+        moment += (peak - trough) / discharge_slope
+        corners.append((moment, trough))
+    corner_times, corner_levels = np.array(corners).T
+    time = np.arange(0, corner_times[-1], step)
+    vcap = np.interp(time, corner_times, corner_levels)
+    charging = np.searchsorted(np.array(toggles), time, side="right") % 2 == 0
+    return time, vcap, np.where(charging, high, low), np.where(charging, 1.8, 0.0)
+
+
+def test_ramp_figures_of_a_known_loop():
+    charge_slope, discharge_slope = 1.7e6, 1.6e6
+    time, vcap, vth, phase = triangle(charge_slope, discharge_slope, 1.0, 0.6, 11e-9, 15e-9, 14e-9)
+    charge = np.full_like(time, 3.6e-6)
+    discharge = np.full_like(time, 3.5e-6)
+    figures = analyse(time, vcap, vth, phase, charge, discharge, 1.8, start=0.6e-6)
+    assert figures["high"] == pytest.approx(1.0) and figures["low"] == pytest.approx(0.6)
+    assert figures["charge_slope"] == pytest.approx(charge_slope, rel=1e-4)
+    assert figures["discharge_slope"] == pytest.approx(discharge_slope, rel=1e-4)
+    assert figures["charge_capacitance"] == pytest.approx(3.6e-6 / charge_slope, rel=1e-4)
+    assert figures["discharge_capacitance"] == pytest.approx(3.5e-6 / discharge_slope, rel=1e-4)
+    assert figures["delay_high"] == pytest.approx(11e-9, abs=0.05e-9)
+    assert figures["delay_low"] == pytest.approx(15e-9, abs=0.05e-9)
+    swing = 0.4 + charge_slope * 11e-9 + discharge_slope * 15e-9
+    assert figures["period"] == pytest.approx(swing * (1 / charge_slope + 1 / discharge_slope), rel=1e-4)
+
+
+def test_ramp_figures_need_enough_cycles():
+    time, vcap, vth, phase = triangle(1.7e6, 1.6e6, 1.0, 0.6, 11e-9, 15e-9, 14e-9, cycles=2)
+    current = np.full_like(time, 3.6e-6)
+    with pytest.raises(Exception):
+        analyse(time, vcap, vth, phase, current, current, 1.8, start=0.6e-6)
+
+
+# records and the bench
+
+def test_records_read_a_good_table(tmp_path):
+    path = tmp_path / "core.txt"
+    path.write_text("0 1.8 0.76\n37 1.8 0.70\n")
+    assert read_rows(path, 3, 2)[1, 2] == pytest.approx(0.70)
+
+
+@pytest.mark.parametrize("text", ["", "0 1.8 0.76\n37 1.8\n", "0 1.8 0.76\n37 1.8 nan\n", "0 1.8 0.76\n",
+                                  (CASES / "garbled_record.txt").read_text()])
+def test_a_missing_short_or_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "core.txt"
+    path.write_text(text)
+    with pytest.raises(RecordError):
+        read_rows(path, 3, 2)
+
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(RecordError):
+        read_rows(tmp_path / "none.txt", 3)
+
+
+def test_named_values_must_all_be_there_once(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("i_osc 3.6e-06\n")
+    assert read_named(path, ["i_osc"]) == {"i_osc": 3.6e-06}
+    for text in ("", "i_osc 3.6e-06\ni_osc 3.6e-06\n", "i_osc three\n", "other 1\n"):
+        path.write_text(text)
+        with pytest.raises(RecordError):
+            read_named(path, ["i_osc"])
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector onoise_spectrum", "doAnalyses: TRAN:  Timestep too small",
+                                  "tran simulation(s) aborted"])
+def test_a_log_with_an_error_fails(tmp_path, line):
+    path = tmp_path / "ngspice.log"
+    path.write_text(f"Note: Starting dynamic gmin stepping\n{line}\n")
+    with pytest.raises(RecordError):
+        check_log(path)
+
+
+def fake_ngspice(folder, behaviour):
+    """An ngspice that writes a garbled core record, or fails, or writes nothing."""
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!{sys.executable}\n"
+                      "import sys\n"
+                      f"behaviour = {behaviour!r}\n"
+                      "if behaviour == 'exit':\n"
+                      "    sys.exit(1)\n"
+                      "if behaviour == 'garbled':\n"
+                      "    open('core.txt', 'w').write('0 1.8 0.76 oops\\n')\n"
+                      "print('Note: Simulation executed from .control section')\n")
+    script.chmod(0o755)
+    return folder
+
+
+@pytest.mark.parametrize("behaviour", ["exit", "garbled", "silent"])
+def test_the_bench_prints_no_figure_when_a_simulation_fails(tmp_path, behaviour):
+    tools = fake_ngspice(tmp_path / "bin", behaviour)
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    environment = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}", SIGNOFF_DIR=str(run_folder),
+                       SIGNOFF_HEADER=str(run_folder / "header.spice"), SIGNOFF_NETLIST=str(run_folder / "cells.spice"),
+                       SIGNOFF_VDD="1.8", SIGNOFF_VREF="1.2", SIGNOFF_TEMP="37", SIGNOFF_SEED="")
+    result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "=" not in result.stdout
+    assert result.stderr.startswith("model:")
+
+
+def test_the_bench_needs_its_corner(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and not result.stdout
+
+
+# sweep and seed tables
+
+from model import seeds, sweep  # noqa: E402
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def sweep_runs(tmp_path):
+    oscillator = tmp_path / "oscillator"
+    write(oscillator / "spec/oscillator/tt_temp_0.0/post.log", "freq_mhz = 1.145\n")
+    write(oscillator / "spec/oscillator/tt_temp_5.0/post.log",
+          "measure frequency: the last 10 periods lie up to 0.9 % from their mean\n")
+    model = tmp_path / "model"
+    write(model / "spec/model_span/tt/curve.txt",
+          "# temp_c period_ns freq_mhz count error_after_fit_c\n  0.0 869.565 1.15000 5750 0.1\n  5.0 833.333 1.20000 6000 0.1\n")
+    return oscillator, model
+
+
+def test_sweep_table_compares_the_model_with_the_transistors(tmp_path):
+    oscillator, model = sweep_runs(tmp_path)
+    lines, failures = sweep.table(oscillator, model, ["tt"], [0, 5])
+    assert failures == 1
+    first = lines[1].split()
+    assert first[:4] == ["tt", "0", "1.14500", "1.15000"]
+    assert float(first[4]) == pytest.approx(100 * (1.15 / 1.145 - 1), abs=1e-3)
+    assert "failed" in lines[2] and "0.9 %" in lines[2]
+    path = tmp_path / "table.txt"
+    path.write_text("# make temperature-sweep\n\n" + "\n".join(lines) + "\n\nsweep: 1 points failed\n")
+    temps, transistor, model_mhz = sweep.read_table(path)["tt"]
+    assert temps.tolist() == [0.0] and transistor.tolist() == [1.145] and model_mhz.tolist() == [1.15]
+
+
+def test_sweep_table_fails_without_its_runs(tmp_path):
+    with pytest.raises(RecordError):
+        sweep.table(tmp_path / "none", tmp_path / "none", ["tt"], [0])
+    oscillator, model = sweep_runs(tmp_path)
+    lines, failures = sweep.table(oscillator, tmp_path / "none", ["tt"], [0])
+    assert failures == 1 and "model failed" in lines[1] and lines[2].split()[3] == "failed"
+
+
+def test_a_garbled_sweep_table_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    for text in ("nothing here\n", "corner temp_c transistor_mhz model_mhz model_minus_transistor_pct\ntt 0 1.1\n"):
+        path.write_text(text)
+        with pytest.raises(RecordError):
+            sweep.read_table(path)
+
+
+@pytest.mark.parametrize("values, expected", [({1: 0.03, 2: 0.05, 3: 0.04}, 2), ({1: 0.05, 2: 0.03, 3: 0.04}, 1),
+                                              ({1: 0.04, 2: 0.03, 3: 0.05}, 3)])
+def test_worst_seed_in_any_order(values, expected):
+    assert seeds.worst_seed(values) == expected
+
+
+def seed_folder(run, number, figures, errors=None):
+    folder = run / "spec" / "model" / f"tt_temp_37_sample_{number}"
+    write(folder / "command.log", figures)
+    if errors is not None:
+        write(folder / "trim_errors.txt", "# temp_c error_after_fit_c\n" + "".join(
+            f"{30 + 0.01 * k:.2f} {value:.6f}\n" for k, value in enumerate(errors)))
+
+
+def test_seed_table_lists_each_seed_the_worst_and_the_failures(tmp_path):
+    grid = np.zeros(51)
+    seed_folder(tmp_path, 1, "inaccuracy_c = 0.031\ncounts_per_c = 92\nvref_c_per_mv = -0.075\n", grid + 0.01)
+    seed_folder(tmp_path, 2, "inaccuracy_c = 0.036\ncounts_per_c = 91\nvref_c_per_mv = -0.074\n", grid - 0.02)
+    seed_folder(tmp_path, 3, "model: ngspice exited 1 on model_ramp.sp\n")
+    lines, failed = seeds.report(tmp_path)
+    assert failed == 1
+    assert any(line.startswith("   3 failed: model: ngspice exited 1") for line in lines)
+    assert "worst seed 2: inaccuracy_c 0.036" in lines
+    path = tmp_path / "seeds.txt"
+    path.write_text("\n".join(lines) + "\n")
+    temps, errors = seeds.read_errors(path)
+    assert temps.tolist() == [30.0, 30.25, 30.5]
+    assert errors[2].tolist() == [-0.02] * 3
+
+
+def test_seed_table_fails_without_samples_or_with_a_garbled_record(tmp_path):
+    with pytest.raises(RecordError):
+        seeds.report(tmp_path)
+    seed_folder(tmp_path, 1, "inaccuracy_c = 0.031\ncounts_per_c = 92\nvref_c_per_mv = -0.075\n")
+    write(tmp_path / "spec/model/tt_temp_37_sample_1/trim_errors.txt", "30.00 0.01 0.02\n")
+    with pytest.raises(RecordError):
+        seeds.report(tmp_path)
+    path = tmp_path / "seeds.txt"
+    path.write_text("temp_c 1 2\n30.00 0.01\n")
+    with pytest.raises(RecordError):
+        seeds.read_errors(path)
