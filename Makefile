@@ -120,27 +120,24 @@ wake-plots: $(VENV)/installed
 	$(VENV)/bin/python benches/plot_wake.py build/wake_nodes build/wake_plots
 
 # transistor clock from 0 to 70 C at the four corners beside the model's curve, recorded with its misses
+# one signoff sim makes both, so the transistors and the model share one netlist of the cells
 comma := ,
 SWEEP_CORNERS := tt,slow_cold,slow_cold_high,fast_hot
-SWEEP_TEMPS := 0,5,10,15,20,25,30,35,40,45,50,55,60,65,70
+SWEEP_TEMPS := 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70
 MODEL_PATH := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
 temperature-sweep: $(VENV)/installed
 	mkdir -p build/temperature_sweep results
 	status=0; \
-	signoff sim $(CONFIG) oscillator --corner $(SWEEP_CORNERS) --at temp=$(SWEEP_TEMPS) --samples 0 -j $(JOBS) \
-	  --out build/temperature_sweep/oscillator > build/temperature_sweep/oscillator.log 2>&1 || status=$$?; \
 	$(MODEL_PATH) signoff sim benches/sweeps.toml model_span --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) \
-	  --out build/temperature_sweep/model > build/temperature_sweep/model.log 2>&1 || status=$$?; \
-	$(VENV)/bin/python -m model.sweep build/temperature_sweep/oscillator build/temperature_sweep/model \
-	  --corners $(subst $(comma), ,$(SWEEP_CORNERS)) --temps $(subst $(comma), ,$(SWEEP_TEMPS)) \
-	  > build/temperature_sweep/table.txt 2> build/temperature_sweep/table.err || status=1; \
-	{ echo "# make temperature-sweep: signoff sim $(CONFIG) oscillator --corner $(SWEEP_CORNERS) --at temp=$(SWEEP_TEMPS)" \
-	    "--samples 0, then signoff sim benches/sweeps.toml model_span --corner $(SWEEP_CORNERS) --samples 0"; \
-	  echo "# mid trim codes, drawn cells extracted and the others schematic, model blocks from 0 to 70 C, exit status $$status"; \
+	  --out build/temperature_sweep/run > build/temperature_sweep/run.log 2>&1 || status=$$?; \
+	$(VENV)/bin/python -m model.sweep build/temperature_sweep/run --corners $(subst $(comma), ,$(SWEEP_CORNERS)) \
+	  --temps $(SWEEP_TEMPS) > build/temperature_sweep/table.txt 2> build/temperature_sweep/table.err || status=1; \
+	{ echo "# make temperature-sweep: signoff sim benches/sweeps.toml model_span --corner $(SWEEP_CORNERS) --samples 0"; \
+	  echo "# mid trim codes, from power-down at each temperature, drawn cells extracted and the others schematic,"; \
+	  echo "# the model's oscillator blocks from 0 to 70 C, exit status $$status"; \
 	  echo; cat build/temperature_sweep/table.txt; echo; cat build/temperature_sweep/table.err; \
-	  echo "# signoff sim, oscillator"; cat build/temperature_sweep/oscillator.log; echo; \
-	  echo "# signoff sim, model_span"; cat build/temperature_sweep/model.log; } > results/temperature_sweep.txt; \
+	  echo "# signoff sim"; cat build/temperature_sweep/run.log; } > results/temperature_sweep.txt; \
 	exit $$status
 
 # the model over 20 mismatch seeds at tt, every seed recorded

@@ -319,20 +319,15 @@ def write(path, text):
     path.write_text(text)
 
 
-def sweep_runs(tmp_path):
-    oscillator = tmp_path / "oscillator"
-    write(oscillator / "spec/oscillator/tt_temp_0.0/post.log", "freq_mhz = 1.145\n")
-    write(oscillator / "spec/oscillator/tt_temp_5.0/post.log",
-          "measure frequency: the last 10 periods lie up to 0.9 % from their mean\n")
-    model = tmp_path / "model"
-    write(model / "spec/model_span/tt/curve.txt",
-          "# temp_c period_ns freq_mhz count error_after_fit_c\n  0.0 869.565 1.15000 5750 0.1\n  5.0 833.333 1.20000 6000 0.1\n")
-    return oscillator, model
+def sweep_run(tmp_path):
+    write(tmp_path / "spec/model_span/tt/sweep.txt",
+          "# temp_c transistor_mhz model_mhz\n0 1.145 1.15\n5 failed 1.2  # the last 10 periods lie up to 0.9 % from their mean\n")
+    write(tmp_path / "spec/model_span/fast_hot/command.log", "model: ngspice exited 1 on model_core.sp\n")
+    return tmp_path
 
 
 def test_sweep_table_compares_the_model_with_the_transistors(tmp_path):
-    oscillator, model = sweep_runs(tmp_path)
-    lines, failures = sweep.table(oscillator, model, ["tt"], [0, 5])
+    lines, failures = sweep.table(sweep_run(tmp_path), ["tt"], [0, 5])
     assert failures == 1
     first = lines[1].split()
     assert first[:4] == ["tt", "0", "1.14500", "1.15000"]
@@ -344,12 +339,19 @@ def test_sweep_table_compares_the_model_with_the_transistors(tmp_path):
     assert temps.tolist() == [0.0] and transistor.tolist() == [1.145] and model_mhz.tolist() == [1.15]
 
 
-def test_sweep_table_fails_without_its_runs(tmp_path):
+def test_sweep_table_lists_missing_runs_and_points(tmp_path):
     with pytest.raises(RecordError):
-        sweep.table(tmp_path / "none", tmp_path / "none", ["tt"], [0])
-    oscillator, model = sweep_runs(tmp_path)
-    lines, failures = sweep.table(oscillator, tmp_path / "none", ["tt"], [0])
-    assert failures == 1 and "model failed" in lines[1] and lines[2].split()[3] == "failed"
+        sweep.table(tmp_path / "none", ["tt"], [0])
+    lines, failures = sweep.table(sweep_run(tmp_path), ["tt", "fast_hot", "slow_cold"], [0, 10])
+    assert failures == 5
+    assert "not in the sweep" in lines[2]
+    assert "ngspice exited 1" in lines[3] and "no run" in lines[5]
+
+
+def test_a_garbled_sweep_record_fails(tmp_path):
+    write(tmp_path / "spec/model_span/tt/sweep.txt", "0 1.145\n")
+    with pytest.raises(RecordError):
+        sweep.table(tmp_path, ["tt"], [0])
 
 
 def test_a_garbled_sweep_table_fails(tmp_path):
