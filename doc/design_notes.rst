@@ -130,3 +130,18 @@ Hold slack of the conversion logic
 ----------------------------------
 
 With the flow's hold margin at 0.1 ns the routed design kept only 0.099 ns of hold slack at the fast corner. The margin is 0.2 ns, which leaves 0.19 ns after routing.
+
+Operating point of the co-simulated system
+------------------------------------------
+
+The outputs of d_cosim start at zero, so the system deck first found pd low at its operating point. A running oscillator has no DC solution, clk_out settled at the input bridge's threshold, and the analog and event-driven solutions alternated until the run stopped. The deck now holds pd high for the operating point with an initial condition. The first clk_ref edge, with rst_n low, resets tfc_ctrl, whose own pd is high again 3 ns into the run, about 3 µs before start.
+
+Reset edge in the co-simulation
+-------------------------------
+
+The Icarus interface of d_cosim sets every input to zero before the Verilog processes start and drops input changes made at time zero, so rst_n held low from the start of the run gives no falling edge. tfc_ctrl is reset in the system deck only because its reset synchroniser is cleared by the first clk_ref edge while rst_n is low, which then gives the internal reset a real falling edge. A design that reset only on the falling edge of rst_n would never reset in this co-simulation.
+
+Missing logic image in the system deck
+--------------------------------------
+
+ngspice waits without end, with no error, when the .vvp that d_cosim names does not exist. The system deck compiles tfc_ctrl with iverilog in its own run folder and quits with an error when the compile fails, so a bad source path fails the run in a few seconds.

@@ -30,12 +30,12 @@ The plan was reviewed by reading and calculation against the specification befor
    * - R4
      - A controller that closes its window through clk_osc never raises ready when the oscillator is absent or slow.
      - serious
-     - Every step of tfc_ctrl is timed in clk_ref cycles, a count of zero means no oscillator, and window_cycles is at least 8.
-     - not built yet (the logic bench)
+     - Every step of tfc_ctrl is timed in clk_ref cycles, a count of zero means no oscillator, and window_cycles is at least 8. The sample guard is 16 cycles, which covers three periods of the slowest permitted clock (0.31 MHz) and the count's synchroniser. The clk_osc counter is cleared whenever no conversion runs, so a stopped clock reads zero.
+     - logic, with directed cases for a stopped clock, 0.31 MHz, clocks slower than clk_ref, 3.5 and 4.5 MHz, and windows of 0, 1, 8 and 65535 cycles (rows logic_bench, logic_checks), and system at every corner (row function)
    * - R5
      - The system bench at the 5 ms window needs 27 to 210 CPU minutes.
      - serious
-     - The system deck runs a short window, every deck sets TMAX and saves only what it measures, and the full window is a make target.
+     - The system deck runs a 50-cycle window, and every deck sets TMAX and saves only what it measures. The 5 ms conversion is carried by the model and the logic testbench, and no transistor run of a full window has been made.
      - the wall time printed by ``.ci/run``
    * - R6
      - R2's temperature coefficient and the delay term bring the clock to 0.90 %/°C with K = 23.
@@ -51,7 +51,7 @@ The plan was reviewed by reading and calculation against the specification befor
      - The trims are coupled, and the level trim alone could not centre the spread.
      - minor
      - The datasheet's trim procedure solves both codes from the two calibration counts. The range of trim_r2 is now ±16 % (case C1).
-     - not built yet (the model and the trim sweep)
+     - ``make trim-sweep``, recorded in ``results/trim_sweep.txt``, and the trim procedure of the datasheet
    * - R9
      - The comparator's gain stage swings to the rail before its output reaches vdd/2, so t_d moves 0.3 to 0.9 ns with vdd.
      - minor
@@ -75,13 +75,13 @@ The plan was reviewed by reading and calculation against the specification befor
    * - R13
      - The model would miss the parasitics on v_cap and the delay of the phase logic and switch drivers.
      - minor
-     - The model is to take C_eff, the ramp slope and t_d from block simulations.
-     - not built yet (row model_agreement)
+     - The model takes C_eff and the ramp slope from a ramp of the real mirror and timing cell, and the rising and falling delays from the comparator at the corner's own supply and at 1.62 and 1.98 V, all in its own bench.
+     - model at every corner against a transistor run of the oscillator at 37 °C (row model_agreement), and the planted fault of a Q2 unit with its emitter on vss
    * - R14
      - The PNP flicker noise gives 8 to 11 µV rms on V_PTAT in a 5 ms window.
      - minor
-     - The noise budget is 0.04 °C rms, to be estimated from .noise in the model.
-     - not built yet (the model)
+     - The noise budget is 0.04 °C rms. The model estimates it from .noise spectra of the core and the comparator, the PNP flicker and the resistors' noise included, and labels it an estimate.
+     - model, figure noise_estimate_c_rms (no row judges it)
    * - R15
      - The core loop's phase margin ranges from 29 to 81° as g_m R1 spans 0.6 to 1.6.
      - minor
@@ -91,7 +91,7 @@ The plan was reviewed by reading and calculation against the specification befor
      - The synchroniser handshake can miss events when clk_osc is slower than clk_ref.
      - minor
      - No handshake depends on clk_osc.
-     - not built yet (the logic bench)
+     - logic, 742 of its checked conversions with clk_osc slower than clk_ref (row logic_bench)
    * - C1
      - With trim_r2 at ±32 %, code 0 at slow_cold and 0 °C makes V_PTAT (R1 + R2)/R1 fall below V_BE, so I_tot is negative and the clock stops. One step then moves the frequency by about 5 %.
      - serious
@@ -141,7 +141,7 @@ The first transistor-level macro was reviewed by reading its netlists, running i
      - vref and vdd enter the count directly (about 0.08 °C for each mV of vref and 0.47 °C per volt of vdd).
      - minor
      - The model takes vref and vdd as inputs, and the datasheet states the stability that each accuracy needs.
-     - not built yet (the model and the datasheet)
+     - model, figures vref_c_per_mv and vdd_c_per_v, and the datasheet
    * - R21
      - OTA1's input offset is 4.8 mV σ over eight seeds, so the clock spreads by 18 % at mid codes, wider than trim_r2's ±16 %.
      - serious

@@ -47,7 +47,18 @@ The drawn cells pass their own configurations, each with zero DRC errors in the 
 
 The layout of the three cells is rendered in `doc/layout.png`, by `make layout`.
 
-The rows of the error model (inaccuracy, model_agreement), of the conversion logic (function, logic_bench, logic_checks, logic_reset) and of its flow (setup_slack, hold_slack, routing) have no bench yet and are listed in `signoff/pending` with the other parts not yet built: the model, tfc_ctrl, its flow and the datasheet.
+The rows added since that run have these figures, each from `signoff sim signoff/tfc.toml BENCH --corner CORNER` on the same cells (drawn cells extracted, the others schematic), outside CI:
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| inaccuracy, 20 seeds at tt | ≤ 0.5 °C (stretch 0.2) | 0.034 °C at the nominal seed | model bench at tt |
+| model_agreement, at 37 °C | ≤ 1 % | 0.015 % at tt | model bench at tt |
+| function | ≤ 1 count | 0 at tt, slow_cold, slow_cold_high and fast_hot | system bench at each corner |
+| function_tt, at 0 and 70 °C | 1.0 to 3.5 MHz | 1.145 and 2.451 MHz | system bench at tt |
+| logic_bench, logic_checks, logic_reset | 0 failures, ≥ 1000 checks, 0 unknowns | 0, 1254, 0 | logic bench (Icarus) |
+| setup_slack, hold_slack, routing | ≥ 0 ns, ≥ 0 ns, 0 | 187.1 ns, 0.187 ns, 0 | flow bench (OpenROAD, slow and fast corners, 5 % derate) |
+
+The model also prints an estimate of the noise of a 5 ms reading from .noise spectra (0.045 °C rms at tt), the reading's sensitivity to vref (−0.075 °C per mV at tt) and to vdd (−0.039 °C per V at tt), and the counts per °C of a 5 ms window (92.9 at tt). The whole run of `.ci/run` on these benches is not in this table yet. Open items are listed in `signoff/pending`: the datasheet, the recorded temperature sweep, and the comparator's delay under mismatch.
 
 ## Using it
 
@@ -67,7 +78,14 @@ Other targets:
 | `make layout` | Draws tfc_mirror, tfc_timing and tfc_comp into `build/gds/` with `layout/tfc_layout.py`, and renders `doc/layout.png` |
 | `make crossings` | The block benches at the crossings of the ranges (`benches/crossings.toml`) and at tt at 0 and 70 °C, recorded in `results/crossings.txt` |
 | `make mismatch` | 20 fixed mismatch seeds of oscillator, sensitivity, comparator, wakeup and offsets at tt, and of wakeup at slow_cold_high, every sample recorded in `results/mismatch.txt` |
-| `make trim-slowest` | The slowest permitted trim pair (trim_r1 = 15, trim_r2 = 0) at 0 °C at slow_cold, recorded in `results/trim_slowest.txt` |
+| `make trim-slowest` | The slowest trim pair (trim_r1 = 15, trim_r2 = 0) at 0 °C at slow_cold, recorded in `results/trim_slowest.txt` |
+| `make trim-fastest` | The fastest trim pair (trim_r1 = 0, trim_r2 = 15) at 70 °C at fast_hot, recorded in `results/trim_fastest.txt` |
+| `make trim-sweep` | Frequency and sensitivity at 37 °C at tt for every code of each trim with the other at code 8, recorded in `results/trim_sweep.txt` |
+| `make temperature-sweep` | The transistor clock from 0 to 70 °C in 5 °C steps at the four corners beside the model's curve, recorded in `results/temperature_sweep.txt` |
+| `make model-seeds` | The model over 20 mismatch seeds at tt, every seed recorded in `results/model_seeds.txt` |
+| `make model-plots` | `doc/temperature_sweep.png` and `doc/model_seeds.png` from the two records above |
+| `make logic` | The Icarus testbench and reset test of tfc_ctrl |
+| `make flow` | The stock OpenROAD flow of tfc_ctrl on sky130hd at the slow and fast corners |
 
 No row of the specification judges the recorded runs, so the whole sign-off does not run them.
 
@@ -94,5 +112,6 @@ No row of the specification judges the recorded runs, so the whole sign-off does
 | tfc_comp | NMOS-pair preamplifier, push-pull gain stage, inverters and clock buffer (drawn) |
 | tfc_ladder | Six res_high_po units from vref with taps at 1/2 and 5/6, the tap mux and the power-down switch |
 | tfc_top | One instance of each, included by the benches |
+| tfc_ctrl | Conversion logic in SystemVerilog (`rtl/tfc_ctrl.sv`): blanking, window and sample guard timed in clk_ref cycles, a Gray-coded counter in the clk_osc domain, synthesised for sky130_fd_sc_hd by `flow/run_flow.py` |
 
 The leaf cells are listed to sign-off in `signoff/tfc.toml`. tfc_core and tfc_top are parents and are included by the decks. The drawn cells have their layout key there, so every bench simulates them extracted, and each has its own configuration of kind analog (`signoff/tfc_comp.toml`, `signoff/tfc_timing.toml`, `signoff/tfc_mirror.toml`). Their schematics carry no estimated wire loads, which the extraction replaces. Design failures met on the way are in `doc/design_notes.rst`, and the review of the plan with the bench that covers each finding is in `doc/design_review.rst`.
