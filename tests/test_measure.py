@@ -473,8 +473,8 @@ def test_conversion_with_a_missing_or_garbled_record_fails(tmp_path):
         assert code == 1 and not figures and error
 
     # the garbled case holds a one-bit count, and passes once its stray line is taken out
-    garbled = (CASES / "garbled_logic.vcd").read_text()
-    code, figures, error = run("conversion", clock, CASES / "garbled_logic.vcd", "--level", 0.9, "--bits", 1)
+    garbled = (CASES / "garbled_logic_record.txt").read_text()
+    code, figures, error = run("conversion", clock, CASES / "garbled_logic_record.txt", "--level", 0.9, "--bits", 1)
     assert code == 1 and not figures and "not a value change" in error
     mended = tmp_path / "mended.vcd"
     mended.write_text("\n".join(line for line in garbled.splitlines() if "warning" not in line) + "\n")
