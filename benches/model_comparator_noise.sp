@@ -23,7 +23,8 @@ cload clk_out 0 50f
 set num_threads=1
 set sqrnoise
 option temp = $temperature
-noise v(xcomp.side_cap, xcomp.side_th) vvcap dec 10 1e3 1e10
+* the input pair's drains, named in settings.spice
+noise v(xcomp.$cap_side, xcomp.$threshold_side) vvcap dec 10 1e3 1e10
 setplot noise1
 wrdata comparator_noise.txt onoise_spectrum inoise_spectrum
 .endc

@@ -604,32 +604,36 @@ def tfc_comp(layout):
     ]
     tail = [
         Device("mtaila", n, 4, 2, "tail", "ibias", "vss"),
-        Device("mbias", n, 4, 2, "ibias", "ibias", "vss"),
         Device("mtailb", n, 4, 2, "tail", "ibias", "vss"),
+        Device("mtailc", n, 4, 2, "tail", "ibias", "vss"),
+        Device("mbias", n, 4, 2, "ibias", "ibias", "vss"),
+        Device("mtaild", n, 4, 2, "tail", "ibias", "vss"),
+        Device("mtaile", n, 4, 2, "tail", "ibias", "vss"),
     ]
 
     # preamplifier loads and gain stage pull-up, each group about its own centre, the pull-ups together
-    loads = [Device("mpd_th", p, 0.42, 0.15, "side_th", "pdb", "vdd"), dummy(p, 1.0, 1.0, "vdd")]
+    unit = ("pfet_lvt", 1.0, 1.5)
+    loads = [Device("mpd_th", p, 0.42, 0.15, "side_th", "pdb", "vdd"), dummy(*unit, "vdd")]
     for name in ["mdiode_tha", "mcopya", "mcopyb", "mdiode_thb", "mdiode_capa", "mout_pa", "mout_pb", "mout_pc",
                  "mout_pd", "mout_pe", "mout_pf", "mdiode_capb"]:
         if name.startswith("mout"):
-            loads.append(Device(name, p, 1.0, 1.0, "decide", "side_cap", "vdd"))
+            loads.append(Device(name, *unit, "decide", "side_cap", "vdd"))
         elif name.startswith("mdiode_cap"):
-            loads.append(Device(name, p, 1.0, 1.0, "side_cap", "side_cap", "vdd"))
+            loads.append(Device(name, *unit, "side_cap", "side_cap", "vdd"))
         elif name.startswith("mdiode_th"):
-            loads.append(Device(name, p, 1.0, 1.0, "side_th", "side_th", "vdd"))
+            loads.append(Device(name, *unit, "side_th", "side_th", "vdd"))
         else:
-            loads.append(Device(name, p, 1.0, 1.0, "sink_gate", "side_th", "vdd"))
-    loads += [dummy(p, 1.0, 1.0, "vdd"), Device("mpd_cap", p, 0.42, 0.15, "side_cap", "pdb", "vdd")]
+            loads.append(Device(name, *unit, "sink_gate", "side_th", "vdd"))
+    loads += [dummy(*unit, "vdd"), Device("mpd_cap", p, 0.42, 0.15, "side_cap", "pdb", "vdd")]
 
     # gain stage pull-down and sense inverter in the band above, under the pull-ups
     gain = [
         Device("mpd_bias", n, 0.42, 0.15, "ibias", "pd", "vss"),
         Device("mpd_sink", n, 0.42, 0.15, "sink_gate", "pd", "vss"),
-        Device("msink", n, 0.5, 1, "sink_gate", "sink_gate", "vss"),
-        Device("mout_na", n, 0.5, 1, "decide", "sink_gate", "vss"),
-        Device("mout_nb", n, 0.5, 1, "decide", "sink_gate", "vss"),
-        Device("mout_nc", n, 0.5, 1, "decide", "sink_gate", "vss"),
+        Device("msink", n, 0.5, 2, "sink_gate", "sink_gate", "vss"),
+        Device("mout_na", n, 0.5, 2, "decide", "sink_gate", "vss"),
+        Device("mout_nb", n, 0.5, 2, "decide", "sink_gate", "vss"),
+        Device("mout_nc", n, 0.5, 2, "decide", "sink_gate", "vss"),
         Device("mpd_decide", n, 0.42, 0.15, "decide", "pd", "vss"),
         Device("mphaseb_n", n, 0.84, 0.15, "phaseb", "decide_b", "vss"),
         Device("msense_n", n, 0.42, 0.15, "decide_b", "decide", "vss"),

@@ -98,7 +98,7 @@ def simulate(name, deck, corner, lists=None, variables=None, params=None, extra=
     if lists:
         settings.append(f"set case_count = {len(next(iter(lists.values())))}")
     for key, value in (variables or {}).items():
-        settings.append(f"set {key} = {value:.9g}")
+        settings.append(f"set {key} = {value}" if isinstance(value, str) else f"set {key} = {value:.9g}")
     settings.append(".endc")
     for key, value in (params or {}).items():
         settings.append(f".param {key}={value:.9g}")
@@ -263,6 +263,31 @@ def transistor_period(corner, model_period, temp=None, name="oscillator"):
 
 # noise estimate
 
+def preamp_nets(netlist, cell="tfc_comp"):
+    """Drains of the comparator's input pair, on the vcap side and on the vth side. An extracted
+    netlist names inner nets only where they match the schematic, so they are found by the gates."""
+    try:
+        text = open(netlist).read()
+    except OSError as error:
+        raise RecordError(f"cannot read {netlist}: {error.strerror}") from None
+    lines = text.replace("\n+", " ").splitlines()
+    inside, drains = False, {"vcap": set(), "vth": set()}
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0][0] in "xXmM" and len(fields) > 5 and "nfet" in fields[5] and fields[2] in drains:
+            drains[fields[2]].add(fields[1])
+    for gate, nets in drains.items():
+        if len(nets) != 1:
+            raise RecordError(f"{netlist}: {len(nets)} drains of nmos gated by {gate} in {cell}, expected one")
+    return drains["vcap"].pop(), drains["vth"].pop()
+
+
 def spectrum(path, columns):
     data = read_rows(path, 2 * columns)
     frequency = data[:, 0]
@@ -291,9 +316,13 @@ def noise_estimate(corner, converter, core_table):
     relative = np.sqrt(noise.window_average_power(frequency, total, window, NOISE_LOW_HZ, high)) / i_osc
     relative_pnp = np.sqrt(noise.window_average_power(frequency, pnp_flicker, window, NOISE_LOW_HZ, high)) / i_osc
 
+    cap_side, threshold_side = preamp_nets(corner.netlist)
     folder = simulate("comparator_noise", "model_comparator_noise.sp", corner,
-                      variables={"temperature": temp}, params={"icomp": core_table["i_comp"][row]})
+                      variables={"temperature": temp, "cap_side": cap_side, "threshold_side": threshold_side},
+                      params={"icomp": core_table["i_comp"][row]})
     frequency, (output, referred) = spectrum(folder / "comparator_noise.txt", 2)
+    if not (output[0] > 0 and referred[0] > 0):
+        raise RecordError(f"{folder}: the comparator's preamplifier shows no noise, so its output was not probed")
     gain = np.sqrt(output[0] / referred[0])
     f_osc = converter.frequency(temp, corner.vdd, corner.vref)
     # noise slower than half a period moves V_H and V_L alike and leaves the period

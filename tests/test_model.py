@@ -403,3 +403,21 @@ def test_seed_table_fails_without_samples_or_with_a_garbled_record(tmp_path):
     path.write_text("temp_c 1 2\n30.00 0.01\n")
     with pytest.raises(RecordError):
         seeds.read_errors(path)
+
+
+def test_preamp_nets_are_found_by_the_pair_gates(tmp_path):
+    from model.bench import preamp_nets
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt tfc_other a b\nX0 wrong vcap t vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends tfc_other\n"
+                    ".subckt tfc_comp vcap vth ibias phase phaseb clk_out pd pdb vdd vss\n"
+                    "X0 net_1 vcap net_3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5\n"
+                    "X1 net_1 vcap net_3 vss\n+ sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5\n"
+                    "X2 net_2 vth net_3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5\n"
+                    "X3 net_1 net_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends tfc_comp\n")
+    assert preamp_nets(path) == ("net_1", "net_2")
+    path.write_text(".subckt tfc_comp vcap vth\nX0 net_1 vcap net_3 vss sky130_fd_pr__nfet_01v8_lvt\n"
+                    "X1 net_4 vcap net_3 vss sky130_fd_pr__nfet_01v8_lvt\nX2 net_2 vth net_3 vss sky130_fd_pr__nfet_01v8_lvt\n.ends\n")
+    with pytest.raises(RecordError):
+        preamp_nets(path)
+    with pytest.raises(RecordError):
+        preamp_nets(tmp_path / "none.spice")
