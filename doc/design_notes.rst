@@ -119,7 +119,7 @@ The crossing runs (``make crossings``, ``results/crossings.txt``) meet every row
 Comparator delay under mismatch
 -------------------------------
 
-Over 20 mismatch seeds at tt (``make mismatch``) the first drawn comparator, with a 4 µA tail and 1/1 µm pfet_01v8 loads, took up to 24.6 ns, and 3 seeds passed the 20 ns of comparator_delay. Its input offset was 6.1 mV σ, and at the 1.67 V/µs ramp an offset moves one decision later by 3.7 ns for each σ and the other earlier by as much, so the period is kept but the worse delay is not. The pair of nfet_01v8_lvt units (A_VT of 5.46 mV µm, 4 µm² a side) gives 3.9 mV σ alone, and a larger pair would put more gate charge on v_cap, whose 40 fF budget has about 6 fF left. The tail is now five units (10 µA from the 2 µA bias), which makes the nominal decision faster and raises the pair's g_m against that of its loads, the loads and the pull-ups are 1/1.5 µm pfet_01v8_lvt units, which keep the pair out of triode at the high tap at 1.62 V with the larger current, and the NMOS sink mirror is 0.5/2 µm. The comparator bench then gives 10.3 ns at tt and 9.4 to 16.4 ns over the 20 seeds (σ 1.6 ns), and the cell's own configuration 10.2, 12.1, 10.6 and 9.7 ns at the four corners. The price is supply current: active_power at tt rose from 89.8 to 108.8 µW, against 120 µW, and the drawn cell from 1035.0 to 1294.2 µm². The supply row at tt moved from 0.018 to 0.010 %.
+Over 20 mismatch seeds at tt (``make mismatch``) the first drawn comparator, with a 4 µA tail and 1/1 µm pfet_01v8 loads, took up to 24.6 ns, and 3 seeds passed the 20 ns of comparator_delay. Its input offset was 6.1 mV σ, and at the 1.67 V/µs ramp an offset moves one decision later by 3.7 ns for each σ and the other earlier by as much, so the period is kept but the worse delay is not. The pair of nfet_01v8_lvt units (A_VT of 5.46 mV µm, 4 µm² a side) gives 3.9 mV σ alone, and a larger pair would put more gate charge on v_cap, whose 40 fF budget has about 6 fF left. The tail is now five units (10 µA from the 2 µA bias), which makes the nominal decision faster and raises the pair's g_m against that of its loads, the loads and the pull-ups are 1/1.5 µm pfet_01v8_lvt units, which keep the pair out of triode at the high tap at 1.62 V with the larger current, and the NMOS sink mirror is 0.5/2 µm. The comparator bench then gives 10.3 ns at tt and 9.4 to 16.4 ns over the 20 seeds (σ 1.6 ns, ``make mismatch``). The offset is still 5.5 mV σ, but the faster decision leaves room for it. The cell's own configuration gives 10.2, 12.1, 10.6 and 9.7 ns at the four corners. The price is supply current. active_power at tt rose from 89.8 to 108.8 µW, against 120 µW, and the drawn cell from 1035.0 to 1294.2 µm². The supply row at tt moved from 0.018 to 0.010 %.
 
 Fastest trim pair above the logic's clock
 -----------------------------------------
