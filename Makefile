@@ -3,7 +3,7 @@ CONFIG := signoff/tfc.toml
 
 VENV := build/venv
 
-.PHONY: all oscillator test signoff sim-% trim-slowest trim-fastest trim-sweep layout crossings crossings-table mismatch wake-plots logic flow temperature-sweep model-seeds model-plots lock clean
+.PHONY: all oscillator test signoff sim-% trim-slowest trim-fastest trim-sweep layout crossings crossings-table mismatch wake-plots wake-figure logic flow temperature-sweep model-seeds model-plots lock clean
 
 all: oscillator
 
@@ -85,7 +85,8 @@ crossings-table:
 	  echo "# signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner tt --at temp=0,70 --samples 0"; \
 	  echo "# the frequency row is defined at 37 C, so its miss at 0 C below is the clock at 0 C held to the 37 C limits;"; \
 	  echo "# function_tt holds the clock at 0 and 70 C (1.0 to 3.5 MHz). sensitivity sets its own 32, 37 and 42 C,"; \
-	  echo "# so its two lines below are both the 37 C figure."; \
+	  echo "# so its two lines below are both the 37 C figure. wakeup_stretch is the 5 us stretch goal, which the README"; \
+	  echo "# gives as missed at slow_cold and slow_cold_high too."; \
 	  cat build/crossings/tt.log; } > results/crossings.txt
 
 # twenty fixed mismatch seeds, every sample recorded
@@ -118,6 +119,11 @@ wake-plots: $(VENV)/installed
 	signoff sim benches/probes.toml wake_nodes --schematic --corner tt,slow_cold,slow_cold_high,fast_hot \
 	  --at temp=0,37,70 -j $(JOBS) --out build/wake_nodes
 	$(VENV)/bin/python benches/plot_wake.py build/wake_nodes build/wake_plots
+
+# doc/wakeup.png for the datasheet, from the last make wake-plots
+wake-figure: $(VENV)/installed
+	$(VENV)/bin/python benches/plot_wake.py build/wake_nodes doc/wakeup.png \
+	  --datasheet tt_temp_37.0 slow_cold_temp_0.0 fast_hot_temp_70.0 --window 1.5e-6 10e-6
 
 # transistor clock from 0 to 70 C at the four corners beside the model's curve, recorded with its misses
 # one signoff sim makes both, so the transistors and the model share one netlist of the cells

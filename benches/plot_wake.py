@@ -42,12 +42,45 @@ def plot(record, output, title, start, stop):
     plt.close(figure)
 
 
+def figure_for_datasheet(runs, output, start, stop):
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True)
+    for name, folder in runs:
+        time, columns = measure.read_record(folder / "wake_nodes.txt", len(SIGNALS))
+        signals = dict(zip(SIGNALS, columns))
+        inside = (time >= start) & (time <= stop)
+        time_us = time[inside] * 1e6
+        line, = axes[0].plot(time_us, signals["pd_int"][inside], linewidth=0.8, label=name)
+        axes[1].plot(time_us, signals["i_tot"][inside] * 1e6, linewidth=0.8, color=line.get_color())
+        axes[2].plot(time_us, signals["vcap"][inside], linewidth=0.8, color=line.get_color())
+    axes[0].set_ylabel("pd (V)")
+    axes[1].set_ylabel("I_tot (uA)")
+    axes[2].set_ylabel("v_cap (V)")
+    axes[2].set_xlabel("time (us)")
+    axes[0].legend(fontsize=7, loc="upper right")
+    axes[0].set_title("Cold wake-up, mid trim codes")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the --out folder of a signoff sim run of wake_nodes")
     parser.add_argument("output", help="folder for the plots")
     parser.add_argument("--window", type=float, nargs=2, default=(1.5e-6, 12e-6), metavar=("FROM", "TO"))
+    parser.add_argument("--datasheet", nargs="+", metavar="RUN",
+                        help="draw these runs (for example tt_temp_37) into one figure named by output instead")
     args = parser.parse_args(argv)
+    if args.datasheet:
+        runs = [(name, Path(args.run) / "spec" / "wake_nodes" / name) for name in args.datasheet]
+        try:
+            figure_for_datasheet(runs, args.output, *args.window)
+        except measure.RecordError as error:
+            print(f"plot_wake: {error}", file=sys.stderr)
+            return 1
+        return 0
     folders = sorted((Path(args.run) / "spec" / "wake_nodes").glob("*"))
     if not folders:
         print(f"plot_wake: no wake_nodes runs under {args.run}", file=sys.stderr)

@@ -114,7 +114,7 @@ The first mirror placed its 16 µm NMOS row more than 15 µm from the nearest su
 Comparator delay against supply at the sf corners
 -------------------------------------------------
 
-The crossing runs (``make crossings``, ``results/crossings.txt``) meet every row at the seven extra corners, but the comparator's delay_shift_ns reaches 3.64 ns at sf, against 0.37 ns budgeted and 0.37 to 0.95 ns at the other corners. At sf the slow NMOS sink and the fast PMOS pull-up of the push-pull gain stage are unbalanced, so one decision depends on how far decide must swing, and that swing scales with vdd. The supply row is judged at tt only, where the period changes by 0.018 %. At sf the 4 t_d term alone would move the period by about 2.7 % over 1.62 to 1.98 V. No change has been made for it. The datasheet's supply regulation figure is taken from the tt corner and says so.
+The crossing runs (``make crossings``, ``results/crossings.txt``) meet every row at the seven extra corners, but the comparator's delay_shift_ns reaches 3.64 ns at sf, against 0.37 ns budgeted and 0.37 to 0.95 ns at the other corners. At sf the slow NMOS sink and the fast PMOS pull-up of the push-pull gain stage are unbalanced, so one decision depends on how far decide must swing, and that swing scales with vdd. The supply row is judged at tt only, where the period changes by 0.018 %. At sf the 4 t_d term alone would move the period by about 2.7 % over 1.62 to 1.98 V. No change was made for it at first. The faster comparator of "Comparator delay under mismatch" below then brought delay_shift_ns to 0.64 ns at sf and 0.66 to 0.97 ns at the other crossings (0.81 ns at tt), in the crossing runs made after that change. The datasheet's supply regulation figure is taken from the tt corner and says so.
 
 Comparator delay under mismatch
 -------------------------------

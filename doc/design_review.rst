@@ -96,7 +96,7 @@ The plan was reviewed by reading and calculation against the specification befor
      - With trim_r2 at ±32 %, code 0 at slow_cold and 0 °C makes V_PTAT (R1 + R2)/R1 fall below V_BE, so I_tot is negative and the clock stops. One step then moves the frequency by about 5 %.
      - serious
      - trim_r2 spans ±16 % in 2 % steps, like trim_r1.
-     - trim_slowest (``make trim-slowest``, recorded in ``results/trim_slowest.txt``): trim_r1 = 15 and trim_r2 = 0 at slow_cold and 0 °C give 0.31 MHz, so the clock runs. That is below the 0.45 MHz the plan gave for the slowest clock, so the logic's sample guard must grow (listed under logic in ``signoff/pending``). No locked row judges this bench, so the whole sign-off does not run it.
+     - trim_slowest (``make trim-slowest``, recorded in ``results/trim_slowest.txt``): trim_r1 = 15 and trim_r2 = 0 at slow_cold and 0 °C give 0.31 MHz, so the clock runs. That is below the 0.45 MHz the plan gave for the slowest clock, so the sample guard of tfc_ctrl was sized for 0.31 MHz (R4). No locked row judges this bench, so the whole sign-off does not run it.
    * - C2
      - A wake-up measure that records the first period within 0.2 % accepts a period that only passes through the settled value while the CTAT loop still rings.
      - serious
