@@ -48,11 +48,11 @@ if $shellstatus <> 0
   quit 1
 end
 
-* ready rises at 90 us and pd one clk_ref cycle later, so the run stops between the two
+* ready rises at 98 us and pd one clk_ref cycle later, so the run stops between the two
 * and the record ends on a running clock
 save clk_out
 esave ready window count15 count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
-tran 1n 90.5u 0 2n
+tran 1n 98.5u 0 2n
 wrdata clock.txt v(clk_out)
 
 * the window is the counter's own synchronised enable, so the edges are taken where the counter

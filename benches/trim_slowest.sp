@@ -16,7 +16,7 @@ alterparam r1_bit3=1
 alterparam r2_bit3=0
 reset
 option temp=0
-tran 1n 40u 0 2n
+tran 1n 100u 0 2n
 wrdata clock.txt v(clk_out)
 .endc
 .end

@@ -94,7 +94,7 @@ The reworked bias reference gives 0.36 µA for each OTA bias unit at tt, where t
 Wake-up at slow_cold and the CTAT loop
 --------------------------------------
 
-With the larger Miller capacitors that the offset fix needs (2.45 pF in OTA1 and 9.8 pF in OTA2), wake-up at slow_cold grew from 3.6 to about 7.3 µs, which still meets the 20 µs row but misses the 5 µs stretch goal. The plots of that corner show the core loop settled within 2.5 µs of pd falling, and the rest spent by the CTAT loop, whose R2 tap rises from 0.27 to 0.7 V over about 3 µs. At ss and 0 °C, M3 runs in strong inversion with about 1.15 V of gate drive, so g_m3·R2 is near 2 rather than the 18 of weak inversion at tt, and the loop's crossover, and with it its settling, is several times slower there than at the other corners. A smaller OTA2 capacitor (a 50 µm side) brought ctat_loop to 41° at every corner, so it was not kept. The same plots show I_tot ringing at about 1.8 MHz for three cycles after the overcurrent that the reconnected Miller capacitors cause, losing about half its amplitude each cycle, and gone before the clock's first edge. Degenerating M3 and its copy with matched resistors would make g_m3·R2 nearly equal over the corners and let OTA2 use a smaller capacitor. That change has not been made.
+With the larger Miller capacitors that the offset fix needs (2.45 pF in OTA1 and 9.8 pF in OTA2), wake-up at slow_cold grew from 3.6 to about 7.3 µs, which still meets the 20 µs row but misses the 5 µs stretch goal. The plots of that corner show the core loop settled within 2.5 µs of pd falling, and the rest spent by the CTAT loop, whose R2 tap rises from 0.27 to 0.7 V over about 3 µs. At ss and 0 °C, M3 runs in strong inversion with about 1.15 V of gate drive, so g_m3·R2 is near 2 rather than the 18 of weak inversion at tt, and the loop's crossover, and with it its settling, is several times slower there than at the other corners. A smaller OTA2 capacitor (a 50 µm side) brought ctat_loop to 41° at every corner, so it was not kept. The same plots showed I_tot ringing at about 1.8 MHz for three cycles after the overcurrent that the reconnected Miller capacitors cause, losing about half its amplitude each cycle, and gone before the clock's first edge. In the last ``make wake-plots`` run, with the comparator at a 10 µA tail, I_tot at slow_cold and 0 °C rings at about 1.9 MHz with peaks 1.8, 1.3, 0.8 and 0.3 times its settled value above it, so it settles about 2.5 µs after pd falls, and the clock's first edge comes 1.6 µs after pd falls, during the last two cycles. The wake-up bench waits for eight periods within 0.2 % of each other, so this ringing is inside the wake-up figure. Degenerating M3 and its copy with matched resistors would make g_m3·R2 nearly equal over the corners and let OTA2 use a smaller capacitor. That change has not been made.
 
 Comparator slowed by the wiring on decide
 -----------------------------------------
@@ -124,7 +124,12 @@ Over 20 mismatch seeds at tt (``make mismatch``) the first drawn comparator, wit
 Fastest trim pair above the logic's clock
 -----------------------------------------
 
-The plan timed the counter in tfc_ctrl for a clk_osc of at most 3.5 MHz. trim_r1 = 0 with trim_r2 = 15 gives 4.50 MHz at fast_hot and 70 °C (``make trim-fastest``, ``results/trim_fastest.txt``). The flow now constrains clk_osc at 5 MHz, and the logic testbench has a directed case at 4.5 MHz.
+The plan timed the counter in tfc_ctrl for a clk_osc of at most 3.5 MHz. trim_r1 = 0 with trim_r2 = 15 gave 4.50 MHz at fast_hot and 70 °C (``make trim-fastest``, ``results/trim_fastest.txt``), and 4.66 MHz with the present comparator. The flow constrains clk_osc at 5 MHz, and the logic testbench has a directed case at the recorded figure.
+
+Sample guard sized on an old record of the slowest clock
+--------------------------------------------------------
+
+The sample guard of tfc_ctrl was sized at 16 clk_ref cycles for the 0.31 MHz that ``make trim-slowest`` gave with an early core. The core has been redesigned since, and when the record was made again its 40 µs run held only six periods and the bench failed. Run for 100 µs, trim_r1 = 15 with trim_r2 = 0 gives 0.163 MHz at slow_cold and 0 °C. At that pair (R1 + R2)/R1 is about 16, so V_PTAT (R1 + R2)/R1 only just exceeds V_BE, and I_tot is a small difference of two large terms. Three periods, the most that the counter can still take after the window closes, are 18.4 µs there, so 16 cycles no longer covered them with the count's own synchroniser. The guard is now 24 cycles, which covers clocks down to 0.136 MHz, and the logic testbench's directed cases run at the recorded 0.163 MHz. A conversion is 8 µs longer.
 
 Icarus and the logic testbenches
 --------------------------------

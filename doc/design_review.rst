@@ -30,8 +30,8 @@ The plan was reviewed by reading and calculation against the specification befor
    * - R4
      - A controller that closes its window through clk_osc never raises ready when the oscillator is absent or slow.
      - serious
-     - Every step of tfc_ctrl is timed in clk_ref cycles, a count of zero means no oscillator, and window_cycles is at least 8. The sample guard is 16 cycles, which covers three periods of the slowest permitted clock (0.31 MHz) and the count's synchroniser. The clk_osc counter is cleared whenever no conversion runs, so a stopped clock reads zero.
-     - logic, with directed cases for a stopped clock, 0.31 MHz, clocks slower than clk_ref, 3.5 and 4.5 MHz, and windows of 0, 1, 8 and 65535 cycles (rows logic_bench, logic_checks), and system at every corner (row function)
+     - Every step of tfc_ctrl is timed in clk_ref cycles, a count of zero means no oscillator, and window_cycles is at least 8. The sample guard is 24 cycles, which covers three periods of the slowest clock that the trims give (0.163 MHz) and the count's synchroniser. The clk_osc counter is cleared whenever no conversion runs, so a stopped clock reads zero.
+     - logic, with directed cases for a stopped clock, 0.163 MHz, clocks slower than clk_ref, 3.5 and 4.66 MHz, and windows of 0, 1, 8 and 65535 cycles (rows logic_bench, logic_checks), and system at every corner (row function)
    * - R5
      - The system bench at the 5 ms window needs 27 to 210 CPU minutes.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed by reading and calculation against the specification befor
      - With trim_r2 at ±32 %, code 0 at slow_cold and 0 °C makes V_PTAT (R1 + R2)/R1 fall below V_BE, so I_tot is negative and the clock stops. One step then moves the frequency by about 5 %.
      - serious
      - trim_r2 spans ±16 % in 2 % steps, like trim_r1.
-     - trim_slowest (``make trim-slowest``, recorded in ``results/trim_slowest.txt``): trim_r1 = 15 and trim_r2 = 0 at slow_cold and 0 °C give 0.31 MHz, so the clock runs. That is below the 0.45 MHz the plan gave for the slowest clock, so the sample guard of tfc_ctrl was sized for 0.31 MHz (R4). No locked row judges this bench, so the whole sign-off does not run it.
+     - trim_slowest (``make trim-slowest``, recorded in ``results/trim_slowest.txt``): trim_r1 = 15 and trim_r2 = 0 at slow_cold and 0 °C give 0.163 MHz, so the clock runs. That is below the 0.45 MHz the plan gave for the slowest clock, so the sample guard of tfc_ctrl is sized for 0.163 MHz (R4). No locked row judges this bench, so the whole sign-off does not run it.
    * - C2
      - A wake-up measure that records the first period within 0.2 % accepts a period that only passes through the settled value while the CTAT loop still rings.
      - serious

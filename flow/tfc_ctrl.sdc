@@ -2,7 +2,7 @@ current_design tfc_ctrl
 
 # clocks
 create_clock -name clk_ref -period 1000.0 [get_ports clk_ref]
-# 5 MHz covers the fastest trim pair, 4.5 MHz at fast_hot and 70 C
+# 5 MHz covers the fastest trim pair, 4.66 MHz at fast_hot and 70 C
 create_clock -name clk_osc -period 200.0 [get_ports clk_osc]
 set_clock_uncertainty 0.25 [all_clocks]
 

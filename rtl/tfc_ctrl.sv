@@ -16,9 +16,9 @@ module tfc_ctrl (
   // sample guard, from the window's close to ready
   // the counter can still step up to three clk_osc periods after the window closes (the first
   // edge, the second synchroniser stage and one more edge if the first stage goes metastable),
-  // 9.75 us at 0.31 MHz, and the Gray bits then need two clk_ref edges, so 12 cycles at 1 MHz
-  // is the least and 16 leave 4 us of margin
-  localparam logic [15:0] GUARD_CYCLES = 16'd16;
+  // 18.4 us at 0.163 MHz, the slowest trim pair at slow_cold and 0 C, and the Gray bits then
+  // need two clk_ref edges, so 21 cycles at 1 MHz is the least and 24 leave 3 us of margin
+  localparam logic [15:0] GUARD_CYCLES = 16'd24;
   localparam logic [15:0] MIN_WINDOW = 16'd8;
 
   localparam logic [2:0] IDLE   = 3'd0;

@@ -170,11 +170,11 @@ module tfc_ctrl_reset_tb;
     reset_into_conversion("reset in blank, clock stopped", 0.0, 3, 1'b0);
     reset_into_conversion("reset in blank, 3.5 MHz", 3.5, 5, 1'b0);
     reset_into_conversion("reset in window, 3.5 MHz", 3.5, 20, 1'b0);
-    reset_into_conversion("reset in window, 0.31 MHz", 0.30775, 25, 1'b0);
+    reset_into_conversion("reset in window, 0.16 MHz", 0.16338, 25, 1'b0);
     reset_into_conversion("reset in window, clock stopped", 0.0, 25, 1'b0);
     reset_into_conversion("reset in guard, 3.5 MHz", 3.5, 45, 1'b0);
-    reset_into_conversion("reset in guard, 0.31 MHz", 0.30775, 50, 1'b0);
-    reset_into_conversion("reset with ready high, 3.5 MHz", 3.5, 58, 1'b0);
+    reset_into_conversion("reset in guard, 0.16 MHz", 0.16338, 55, 1'b0);
+    reset_into_conversion("reset with ready high, 3.5 MHz", 3.5, 66, 1'b0);
     reset_into_conversion("reset in continuous mode, 3.5 MHz", 3.5, 130, 1'b1);
     reset_into_conversion("reset in continuous mode, 0.8 MHz", 0.8, 97, 1'b1);
 

@@ -3,12 +3,12 @@
 module tfc_ctrl_tb;
 
   localparam real REF_PERIOD = 1000.0;
-  localparam int GUARD_CYCLES = 16;
+  localparam int GUARD_CYCLES = 24;
   localparam int MIN_WINDOW = 8;
-  localparam real SLOWEST_MHZ = 0.30775;
+  localparam real SLOWEST_MHZ = 0.16338;
   localparam real FASTEST_MHZ = 3.5;
   // fastest trim pair (trim_r1 0, trim_r2 15) at fast_hot and 70 C
-  localparam real TRIM_FASTEST_MHZ = 4.5;
+  localparam real TRIM_FASTEST_MHZ = 4.6591;
   localparam int RANDOM_CONVERSIONS = 1500;
   localparam int STIR_STEPS = 3000;
   // simulated clk_ref cycles before the bench gives up
@@ -360,11 +360,11 @@ module tfc_ctrl_tb;
     convert("stopped clock after reset", 0.0, 20, 50);
     convert("3.5 MHz, default blank, window 50", FASTEST_MHZ, 20, 50);
     convert("3.5 MHz, window 5000", FASTEST_MHZ, 20, 5000);
-    convert("4.5 MHz, window 5000", TRIM_FASTEST_MHZ, 20, 5000);
+    convert("4.66 MHz, window 5000", TRIM_FASTEST_MHZ, 20, 5000);
     convert("stopped clock after a full count", 0.0, 20, 5000);
-    convert("0.31 MHz, window 8", SLOWEST_MHZ, 20, 8);
-    convert("0.31 MHz, window 50", SLOWEST_MHZ, 0, 50);
-    convert("0.31 MHz, window 5000", SLOWEST_MHZ, 255, 5000);
+    convert("0.16 MHz, window 8", SLOWEST_MHZ, 20, 8);
+    convert("0.16 MHz, window 50", SLOWEST_MHZ, 0, 50);
+    convert("0.16 MHz, window 5000", SLOWEST_MHZ, 255, 5000);
     convert("0.5 MHz, window 0", 0.5, 20, 0);
     convert("0.8 MHz, window 1", 0.8, 20, 1);
     convert("0.999 MHz, window 7", 0.999, 0, 7);
@@ -372,7 +372,7 @@ module tfc_ctrl_tb;
     convert("3.5 MHz, window 0", FASTEST_MHZ, 0, 0);
     convert("3.5 MHz, window 1", FASTEST_MHZ, 1, 1);
     convert("3.5 MHz, window 8", FASTEST_MHZ, 2, 8);
-    convert("0.31 MHz, window 65535", SLOWEST_MHZ, 20, 65535);
+    convert("0.16 MHz, window 65535", SLOWEST_MHZ, 20, 65535);
     convert("3.5 MHz, window 65535, saturated", FASTEST_MHZ, 20, 65535);
     convert("3.5 MHz, about 65534 edges", FASTEST_MHZ, 20, 18724);
     convert("3.5 MHz, about 65537 edges", FASTEST_MHZ, 20, 18725);
