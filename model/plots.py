@@ -25,7 +25,7 @@ def sweep_plot(table, path):
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
-    figure.savefig(path, dpi=120)
+    figure.savefig(path, dpi=90)
     plt.close(figure)
 
 
@@ -40,7 +40,7 @@ def seeds_plot(temps, errors, path):
     axis.set_title(f"Model at tt, fit at 32 and 42 °C, {len(errors)} mismatch seeds")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(path, dpi=120)
+    figure.savefig(path, dpi=90)
     plt.close(figure)
 
 

@@ -1,0 +1,357 @@
+TFC temperature-to-frequency converter
+======================================
+
+TFC is a hard macro on SKY130 (sky130A) for the temperature sensor of a wearable clinical thermometer. It turns die temperature into a rail-to-rail clock of about 1.9 MHz at 37 °C that rises by about 1 %/°C, and the conversion logic tfc_ctrl counts that clock in a window of the system's reference clock. The macro runs from a 1.62 to 1.98 V supply and a 1.2 V reference, works from 0 to 70 °C, and is accurate over 30 to 45 °C after a two-point calibration of count against temperature.
+
+Design
+------
+
+The core is an intrinsically referenced temperature-to-current converter. Q1 and the eight units of Q2 (pnp_05v5, emitter ratio 1:8) carry equal currents, and OTA1 forces the difference of their base-emitter voltages, V_PTAT = (kT/q) ln 8, across R1. A second loop (OTA2 and the PMOS M3) copies V_BE − V_PTAT onto R2 and takes that current from a copy of the PTAT current, so the core delivers
+
+.. code-block:: text
+
+   I_tot = [V_PTAT (R1 + R2)/R1 − V_BE] / R2
+
+with (R1 + R2)/R1 near 21.7. I_tot rises by about 1 %/°C at 37 °C and would reach zero near −62 °C. R1 and R2 are strings of res_high_po units with 16-step sense taps, so the trims move the resistance that each amplifier senses without a switch in the current path.
+
+A cascoded mirror charges and discharges the timing capacitor C_T (four cap_mim_m3_1 units, about 2.14 pF) with 2 I_tot. A continuous-time comparator compares v_cap with a threshold that a tap mux takes from a resistor ladder on vref, at 5/6 vref while charging and 1/2 vref while discharging. The period is
+
+.. code-block:: text
+
+   T = (ΔV + S_ch t_H + S_dis t_L) (1/S_ch + 1/S_dis),   ΔV = vref/3
+
+where S_ch and S_dis are the slopes of the two ramps (2 I_tot over C_T and the wiring and gate capacitance on v_cap) and t_H and t_L are the loop delays from v_cap crossing each threshold to the reversal of its ramp. The count of a window of N_ref cycles of clk_ref is N_ref f_osc / f_ref, so the reading depends on vref and on the reference clock, and both must be stable between calibration and use.
+
+Normal operation
+----------------
+
+The system holds tfc_ctrl in reset until clk_ref runs, then raises start. tfc_ctrl releases pd, waits blank_cycles cycles of clk_ref while the macro wakes up, and counts rising edges of clk_out for window_cycles cycles. It takes the count 24 cycles after the window closes and raises ready. In single-shot mode it raises pd again one cycle later, so the macro draws only its power-down current between conversions. With continuous high it starts the next conversion, with its own blanking, without power-down.
+
+The host converts each count into temperature with the two calibration counts taken at 32 and 42 °C (see Calibration). A count of zero means that the clock did not run, for example with vref missing.
+
+Pins
+----
+
+Macro (tfc_top)
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - vref
+     - in
+     - Reference, 1.2 V nominal, at most 6 µA, from a source of at most 100 Ω
+   * - pd
+     - in
+     - Power-down, active high
+   * - trim_r1[3:0]
+     - in
+     - R1 trim (sensitivity), ±16 % in 2 % steps, code 8 at mid range
+   * - trim_r2[3:0]
+     - in
+     - R2 trim (level), ±16 % in 2 % steps, code 8 at mid range
+   * - clk_out
+     - out
+     - Temperature clock, rail to rail, for tfc_ctrl and at most 50 fF
+
+Conversion logic (tfc_ctrl)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - in
+     - Reference clock, 1 MHz nominal
+   * - rst_n
+     - in
+     - Reset, asserted asynchronously and released through a two-flop synchroniser
+   * - start
+     - in
+     - Starts a conversion. Sampled on clk_ref while no conversion runs
+   * - continuous
+     - in
+     - High to repeat conversions without power-down
+   * - blank_cycles[7:0]
+     - in
+     - Wake-up blanking in clk_ref cycles. Must cover the wake-up time (20 at 1 MHz)
+   * - window_cycles[15:0]
+     - in
+     - Window in clk_ref cycles (5000 for 5 ms at 1 MHz). Values below 8 are taken as 8
+   * - clk_osc
+     - in
+     - clk_out of the macro
+   * - pd
+     - out
+     - Power-down of the macro, high after reset
+   * - count[15:0]
+     - out
+     - Rising edges of clk_osc in the last window, saturating at 65535
+   * - ready
+     - out
+     - count is valid. Falls when the next conversion starts
+
+Electrical characteristics
+--------------------------
+
+The least, typical and greatest figures are taken over the four sign-off corners with both trims at code 8: tt (1.8 V, 37 °C, vref 1.2 V), slow_cold (ss, 1.62 V, 0 °C, vref 1.23 V, resistors and capacitors high), slow_cold_high (ss, 1.98 V, 0 °C, vref 1.23 V, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 °C, vref 1.17 V, resistors and capacitors low). The typical figure is the one at tt. A row with a temperature in its conditions is run at that temperature at every corner. A row with only a typical figure is run at tt alone.
+
+The source column names the run. "Extracted" means that tfc_comp, tfc_timing and tfc_mirror are simulated from their layout (capacitance only) inside the macro and the other cells from their schematics with estimated wire loads. "Model" means the error and noise model of ``model/``, whose parameters come from block simulations of the same cells at the same corner. Sign-off is ``signoff run signoff/tfc.toml`` at commit 28f2c30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 9 9 9 10 23
+
+   * - Parameter
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - Source
+   * - Clock frequency, 37 °C
+     - 1.489
+     - 1.913
+     - 2.511
+     - MHz
+     - Extracted, sign-off
+   * - Clock spread, 37 °C, 10 mismatch seeds at tt, mean ± 3σ
+     - 1.670
+     -
+     - 2.087
+     - MHz
+     - Extracted, sign-off
+   * - Sensitivity (f42 − f32)/(10 f37)
+     - 1.013
+     - 1.014
+     - 1.017
+     - %/°C
+     - Extracted, sign-off
+   * - Clock at 0 °C and at 70 °C, whole macro at tt
+     - 1.176
+     -
+     - 2.537
+     - MHz
+     - Extracted, sign-off (system bench)
+   * - Period change, vdd 1.62 to 1.98 V, 37 °C
+     -
+     - 0.010
+     -
+     - %
+     - Extracted, sign-off
+   * - Comparator delay at the ramp slope, 37 °C
+     - 8.93
+     - 10.29
+     - 12.52
+     - ns
+     - Extracted, sign-off
+   * - Wake-up, pd falling to a settled clock
+     - 2.47
+     - 4.01
+     - 7.33
+     - µs
+     - Extracted, sign-off
+   * - Start-up on a 100 µs supply ramp with pd low
+     - 0.86
+     - 1.60
+     - 3.20
+     - µs
+     - Extracted, sign-off
+   * - Power from vdd and vref, converting, 37 °C
+     -
+     - 108.8
+     -
+     - µW
+     - Extracted, sign-off
+   * - Current from vdd and vref, pd high, 37 °C
+     -
+     - 8.0
+     -
+     - nA
+     - Extracted, sign-off
+   * - Phase margin, PTAT core loop
+     - 78.1
+     - 83.2
+     - 93.6
+     - °
+     - Extracted, sign-off
+   * - Phase margin, CTAT loop
+     - 68.9
+     - 69.6
+     - 69.6
+     - °
+     - Extracted, sign-off
+   * - Count error of a conversion, 50-cycle window
+     - 0
+     - 0
+     - 0
+     - counts
+     - Extracted, sign-off (system bench)
+   * - Error after the fit, 30 to 45 °C, worst of 20 seeds at tt
+     -
+     - 0.041
+     -
+     - °C
+     - Model, make model-seeds
+   * - Error after the fit, 30 to 45 °C, nominal seed
+     - 0.028
+     - 0.035
+     - 0.039
+     - °C
+     - Model, make temperature-sweep
+   * - Model period against transistors, 37 °C
+     - 0.016
+     - 0.016
+     - 0.082
+     - %
+     - Model, make temperature-sweep
+   * - Counts per °C, 5 ms window, 37 °C
+     - 75.6
+     - 96.9
+     - 127.4
+     - counts/°C
+     - Model, make temperature-sweep
+   * - Reading per mV of vref, 37 °C
+     - −0.078
+     - −0.077
+     - −0.075
+     - °C/mV
+     - Model, make temperature-sweep
+   * - Noise of one 5 ms reading (estimate)
+     - 0.044
+     - 0.046
+     - 0.047
+     - °C rms
+     - Model, make temperature-sweep
+
+The rows marked sign-off come from ``signoff run signoff/tfc.toml`` at the commit named above, run on 2026-12-23, with the model rows left out of that run. The model rows come from the recorded runs that they name (``results/model_seeds.txt``, ``results/temperature_sweep.txt``) on the same cells. The wake-up stretch goal of 5 µs is missed at slow_cold (7.33 µs) and slow_cold_high (5.90 µs), where the CTAT loop settles slowly. The binding limit is 20 µs.
+
+Conversion timing
+-----------------
+
+Every step of tfc_ctrl is counted in clk_ref cycles, so a slow or stopped oscillator never stalls a conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Step
+     - clk_ref cycles
+   * - start sampled to pd low
+     - 0 (same edge)
+   * - pd low to window open
+     - blank_cycles + 1
+   * - Window
+     - max(window_cycles, 8)
+   * - Window closed to ready
+     - 24
+   * - ready to pd high (single shot)
+     - 1
+
+The 24-cycle guard covers three periods of the slowest clock that the trims give (0.163 MHz, about 18.4 µs), during which the counter can still take an edge through the enable's synchroniser, and two clk_ref cycles for the count's own synchroniser. With blank_cycles at 20 and window_cycles at 5000 a conversion takes 5045 cycles, 5.05 ms at 1 MHz. The count is held in a Gray-coded counter in the clk_osc domain and read through a two-flop synchroniser once it is still, so no bit can be caught mid-change. The counter is cleared whenever no conversion runs, so a stopped clock reads zero. The logic is timed by the stock OpenROAD flow for sky130hd at the slow and fast corners with a 5 % derate, with clk_ref at 1 MHz and clk_osc at 5 MHz (``make flow``).
+
+The 5 ms conversion is carried by the model, which computes the counts of a 5000-cycle window, and by the logic testbench, which runs windows of 5000 and 65535 cycles against its reference model. The whole macro with tfc_ctrl is simulated on transistors with a 50-cycle window at every corner (system bench). No transistor run of a full 5 ms window has been made.
+
+Power-down and wake-up
+----------------------
+
+With pd high every bias current is off, the ladder is opened at its vss end and C_T is held at vss, so the supply current is leakage only. When pd falls, a start-up kick into Q1's emitter starts the core once, a latch keeps the kick off until pd rises again, and the clock settles within the wake-up time of the table. blank_cycles must cover it. 20 cycles at 1 MHz are above the greatest wake-up time at the corners (7.33 µs at slow_cold). vref must come from a source of at most 100 Ω, because the ladder's current steps from zero to about 4.4 µA at every wake-up.
+
+.. figure:: wakeup.png
+
+   pd, I_tot and v_cap through a cold wake at tt and 37 °C, slow_cold and 0 °C and fast_hot and 70 °C (``make wake-plots``, then ``make wake-figure``). The peak of I_tot just after pd falls comes from the OTAs' Miller capacitors, which are held at vss in power-down and pull both gate lines down when they reconnect.
+
+Calibration
+-----------
+
+Accuracy comes from a two-point fit of count against temperature, taken at 32 and 42 °C with the trim codes that will be used afterwards. With N32 and N42 the counts at those temperatures, a count N reads as
+
+.. code-block:: text
+
+   T = 32 °C + 10 °C × (N − N32) / (N42 − N32)
+
+The trims only centre the clock and its slope, and the fit removes what is left. At tt and 37 °C each code of trim_r1 moves the frequency by about −4 % and the sensitivity by about +0.033 %/°C, and each code of trim_r2 moves the frequency by +2.2 % near code 8 (+4.2 % from code 0 to 1) and the sensitivity by about −0.033 %/°C near code 8 (−0.077 %/°C from code 0 to 1) (``make trim-sweep``, ``results/trim_sweep.txt``, each trim with the other at code 8). The two trims are coupled, so both codes are solved together. A part is centred as follows:
+
+1. Take N32 and N42 at codes 8 and 8.
+2. Form the clock at 37 °C, f37 = (N32 + N42) / (2 t_window), and the sensitivity, S = 100 (N42 − N32) / (5 (N32 + N42)) %/°C.
+3. For each of the 256 pairs of codes, predict the clock as f37 times the frequency ratios of both codes to code 8 in the trim sweep, and the sensitivity as S plus the sensitivity steps of both codes from code 8. Choose the pair whose prediction minimises (f / 1.9 MHz − 1)² + (S / (1 %/°C) − 1)².
+4. Take N32 and N42 again at the chosen codes. Only this second pair enters the fit.
+
+The prediction in step 3 treats the two trims as independent, which the trim sweep, run one trim at a time, does not test. Whatever it misses is removed by the second calibration, because the fit never uses the prediction.
+
+Every pair of codes is permitted. The slowest pair (trim_r1 = 15, trim_r2 = 0) gives 0.163 MHz at slow_cold and 0 °C (``make trim-slowest``, ``results/trim_slowest.txt``, schematic), which the 24-cycle guard of tfc_ctrl covers down to 0.136 MHz. At that pair (R1 + R2)/R1 is about 16, so I_tot is a small difference of V_PTAT (R1 + R2)/R1 and V_BE, and OTA1's offset moves it more than at code 8. No mismatch run of that pair has been made. A clock slower than 0.136 MHz can still step the Gray-coded counter as it is sampled, and the sample then takes the count before or after that edge, an error of one count. The fastest pair (trim_r1 = 0, trim_r2 = 15) gives 4.66 MHz at fast_hot and 70 °C (``make trim-fastest``, ``results/trim_fastest.txt``), below the 5 MHz at which tfc_ctrl is timed and tested. The sensitivity row of 0.8 to 1.5 %/°C holds at code 8. At trim_r1 code 0 the sweep gives 0.789 %/°C, and codes 1 to 15 give 0.814 to 1.290 %/°C.
+
+Resolution
+----------
+
+A count is one rising edge of clk_out in the window, so with a 5 ms window one count is 1/(f_osc × 5 ms × S). The model gives these counts per °C at 37 °C at each corner (``make temperature-sweep``, ``results/temperature_sweep.txt``), with trims at code 8:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Corner
+     - Counts per °C
+     - °C per count
+   * - tt
+     - 96.9
+     - 0.0103
+   * - slow_cold
+     - 75.7
+     - 0.0132
+   * - slow_cold_high
+     - 75.6
+     - 0.0132
+   * - fast_hot
+     - 127.4
+     - 0.0078
+
+A longer window gives proportionally more counts per °C. The quantisation of the two calibration counts and of the reading is included in the model's inaccuracy figure.
+
+Reference and supply
+--------------------
+
+The swing ΔV is vref/3 while I_tot does not depend on vref, so the count scales nearly as 1/vref, and a change of vref between calibration and use reads directly as temperature. The model gives −0.078 to −0.075 °C for each mV of vref at 37 °C over the four corners, so vref must hold within about 1.3 mV over the life of a calibration to keep this error within 0.1 °C. Its drift over 30 to 45 °C enters in the same ratio, but only the part that is not linear in temperature survives the fit.
+
+The supply enters through the comparator's delays and the output resistance of the mirrors. The model gives, for each volt of vdd at 37 °C, −0.038 °C at tt, 3.68 °C at slow_cold, 3.49 °C at slow_cold_high and −1.15 °C at fast_hot (``make temperature-sweep``, ``results/temperature_sweep.txt``). A change of 10 mV between calibration and use therefore reads as up to 0.037 °C at the slow corners. The supply bench gives a period change of 0.010 % from 1.62 to 1.98 V at tt. The supply row is judged at tt only. At the sf corners the comparator's delay moves by 0.64 ns from 1.62 to 1.98 V (``results/crossings.txt``), 0.12 % of the 520 ns period there, about 0.12 °C over the whole supply range. At the slow corners the model's 3.68 °C/V is about 1.3 °C over that range, so vdd must hold within about 27 mV between calibration and use to keep this error within 0.1 °C at every corner.
+
+Noise
+-----
+
+The model estimates the noise of one 5 ms reading from .noise spectra of the core, the mirror and the comparator at each corner's operating point, the PNP flicker and the thermal noise of the poly resistors included, averaged over the window. The estimate at tt is 0.046 °C rms, and 0.044 to 0.047 °C rms over the four corners (``make temperature-sweep``, ``results/temperature_sweep.txt``). Most of it is low-frequency noise of the core and its mirror. The model bench's report of that run split out the PNP flicker as 0.026 to 0.028 °C rms and the comparator as about 0.0005 °C rms. That report stays in the run folder and is not recorded. This is an estimate from small-signal spectra. No transient noise run has been made.
+
+What was not run
+----------------
+
+- No transistor run of a full 5 ms conversion. The window is carried by the model and the logic testbench.
+- Only tfc_comp, tfc_timing and tfc_mirror are drawn. The core, the OTAs, the start-up circuit and the ladder are simulated from their schematics with estimated wire loads, and no layout of the whole macro exists.
+- Extraction is capacitance only. Wire resistance is not extracted.
+- Mismatch is run at tt over 20 seeds for the oscillator, the sensitivity, the comparator, wake-up and the offsets, at slow_cold_high for wake-up, and for the model at tt (``results/mismatch.txt``, ``results/model_seeds.txt``). It is not run at the other corners.
+- The supply, active power and power-down current rows are judged at tt only.
+- The noise figure is an estimate from .noise, not a measurement of repeated readings.
+- Aging, package stress and self-heating are not modelled.
+
+Plots
+-----
+
+.. figure:: temperature_sweep.png
+
+   clk_out from 0 to 70 °C at the four corners, transistors and model, trims at code 8 (``make temperature-sweep``, then ``make model-plots``).
+
+.. figure:: model_seeds.png
+
+   The model's reading error after the fit at 32 and 42 °C over 30 to 45 °C for 20 mismatch seeds at tt (``make model-seeds``, then ``make model-plots``).
+
+.. figure:: layout.png
+
+   The drawn cells tfc_comp, tfc_timing and tfc_mirror (``make layout``).

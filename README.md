@@ -18,47 +18,41 @@ charges and discharges one cap_mim_m3_1 capacitor between two taps of a resistor
 
 ## Results
 
-All figures below come from one run of `.ci/run` in a clean clone on 2026-12-23, with trim codes at mid range (8) unless the row says otherwise. The corners are tt (1.8 V, 37 °C, vref 1.2 V), slow_cold (ss, 1.62 V, 0 °C, vref 1.23 V, high resistors and capacitors), slow_cold_high (ss, 1.98 V, 0 °C, vref 1.23 V, high resistors and capacitors) and fast_hot (ff, 1.98 V, 70 °C, vref 1.17 V, low resistors and capacitors). A row marked with a temperature runs at that temperature at every corner, and the others at the corner's own temperature. Every bench of the macro simulates tfc_mirror, tfc_timing and tfc_comp extracted from their layout (capacitance only) and the other cells from their schematics with estimated wire loads. signoff labels such a figure "schematic", because not every cell is drawn.
+The figures below come from `signoff run signoff/tfc.toml` at commit 28f2c30 on 2026-12-23, with trim codes at mid range (8) unless the row says otherwise, and the model rows from the recorded runs that they name. The corners are tt (1.8 V, 37 °C, vref 1.2 V), slow_cold (ss, 1.62 V, 0 °C, vref 1.23 V, high resistors and capacitors), slow_cold_high (ss, 1.98 V, 0 °C, vref 1.23 V, high resistors and capacitors) and fast_hot (ff, 1.98 V, 70 °C, vref 1.17 V, low resistors and capacitors). A row marked with a temperature runs at that temperature at every corner, and the others at the corner's own temperature. Every bench of the macro simulates tfc_mirror, tfc_timing and tfc_comp extracted from their layout (capacitance only) and the other cells from their schematics with estimated wire loads. signoff labels such a figure "schematic", because not every cell is drawn.
 
-| Row | Limit | tt | slow_cold | slow_cold_high | fast_hot |
-|---|---|---|---|---|---|
-| comparator_delay, at 37 °C | ≤ 20 ns | 14.44 | 16.98 | 16.94 | 12.44 |
-| frequency, at 37 °C | 1.2 to 3 MHz | 1.854 | 1.440 | 1.444 | 2.432 |
-| frequency_mismatch, at 37 °C, 10 seeds | mean ± 3σ inside 1.2 to 3 MHz | 1.621 to 2.019 | | | |
-| sensitivity, at 37 °C | 0.8 to 1.5 %/°C | 1.003 | 1.008 | 1.002 | 1.005 |
-| supply_period, at 37 °C | ≤ 0.5 % | 0.018 | | | |
-| wakeup | ≤ 20 µs (stretch 5) | 3.64 | 7.49 | 6.05 | 2.58 |
-| active_power, at 37 °C | ≤ 120 µW | 89.8 | | | |
-| powerdown_current, at 37 °C | ≤ 50 nA | 7.72 | | | |
-| function_tt, at 0 and 70 °C | 1.0 to 3.5 MHz | 1.145 and 2.451 | | | |
-| core_stability | ≥ 45° | 83.2 | 93.6 | 87.5 | 78.1 |
-| ctat_stability | ≥ 45° | 69.6 | 68.9 | 69.6 | 69.6 |
-| startup | ≤ 20 µs | 1.20 | 2.77 | 1.66 | 0.81 |
+| Row | Limit | tt | slow_cold | slow_cold_high | fast_hot | Source |
+|---|---|---|---|---|---|---|
+| comparator_delay, at 37 °C | ≤ 20 ns | 10.29 | 12.52 | 11.31 | 8.93 | comparator bench |
+| frequency, at 37 °C | 1.2 to 3 MHz | 1.913 | 1.489 | 1.492 | 2.511 | oscillator bench |
+| frequency_mismatch, at 37 °C, 10 seeds | mean ± 3σ inside 1.2 to 3 MHz | 1.670 to 2.087 | | | | oscillator bench |
+| sensitivity, at 37 °C | 0.8 to 1.5 %/°C | 1.014 | 1.017 | 1.013 | 1.015 | sensitivity bench |
+| supply_period, at 37 °C | ≤ 0.5 % | 0.010 | | | | supply bench |
+| wakeup | ≤ 20 µs (stretch 5) | 4.01 | 7.33 | 5.90 | 2.47 | wakeup bench |
+| active_power, at 37 °C | ≤ 120 µW | 108.8 | | | | power bench |
+| powerdown_current, at 37 °C | ≤ 50 nA | 8.00 | | | | power bench |
+| function_tt, at 0 and 70 °C | 1.0 to 3.5 MHz | 1.176 and 2.537 | | | | system bench |
+| function | ≤ 1 count | 0 | 0 | 0 | 0 | system bench |
+| core_stability | ≥ 45° | 83.2 | 93.6 | 87.5 | 78.1 | core_loop bench |
+| ctat_stability | ≥ 45° | 69.6 | 68.9 | 69.6 | 69.6 | ctat_loop bench |
+| startup | ≤ 20 µs | 1.60 | 3.20 | 2.66 | 0.86 | startup bench |
+| inaccuracy, 20 seeds at tt | ≤ 0.5 °C (stretch 0.2) | 0.041 worst seed | | | | model, `make model-seeds` |
+| model_agreement, at 37 °C | ≤ 1 % | 0.016 | 0.063 | 0.082 | 0.061 | model, `make temperature-sweep` |
+| logic_bench, logic_checks, logic_reset | 0 failures, ≥ 1000 checks, 0 unknowns | 0, 1241, 0 | | | | logic bench (Icarus) |
+| setup_slack, hold_slack, routing | ≥ 0 ns, ≥ 0 ns, 0 | 187.5 ns, 0.199 ns, 0 | | | | flow bench (OpenROAD, slow and fast corners, 5 % derate) |
 
-Every binding row that has a bench is met. The wake-up stretch goal of 5 µs is missed at slow_cold and slow_cold_high, where the CTAT loop settles slowly (design notes, "Wake-up at slow_cold and the CTAT loop"). wakeup is the worse of a cold wake and a wake after 10 µs of power-down that followed a run, and powerdown_current the worse of the current before the first run and after a run. Every figure taken from a running clock requires its last ten periods to lie within 0.2 % of their mean.
+Every binding row is met. The sign-off run above was made without the model on its path, so its model rows gave no value there. Their figures come from the recorded model runs on the same cells, and `.ci/run` runs them with the rest. The wake-up stretch goal of 5 µs is missed at slow_cold and slow_cold_high, where the CTAT loop settles slowly (design notes, "Wake-up at slow_cold and the CTAT loop"), and stays listed in `signoff/pending`. wakeup is the worse of a cold wake and a wake after 10 µs of power-down that followed a run, and powerdown_current the worse of the current before the first run and after a run. Every figure taken from a running clock requires its last ten periods to lie within 0.2 % of their mean.
 
-The drawn cells pass their own configurations, each with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match and one row at the four corners, in the same run:
+The drawn cells pass their own configurations, each with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match and one row at the four corners:
 
 | Cell | Area | Row of its own configuration | Limit | tt | slow_cold | slow_cold_high | fast_hot |
 |---|---|---|---|---|---|---|---|
-| tfc_comp | 1035.0 µm² | comp_delay: delay at the design's ramp slope, with the tap mux, the switch drivers and 50 fF as load | ≤ 20 ns | 14.38 | 16.51 | 15.51 | 13.97 |
+| tfc_comp | 1294.2 µm² | comp_delay: delay at the design's ramp slope, with the tap mux, the switch drivers and 50 fF as load | ≤ 20 ns | 10.22 | 12.09 | 10.64 | 9.69 |
 | tfc_timing | 2358.9 µm² | vcap_load: capacitance on v_cap beyond C_T, from the ramps of the real mirror | ≤ 40 fF | 33.6 | 32.1 | 28.1 | 35.1 |
 | tfc_mirror | 2372.1 µm² | mirror_ratio: worst of the charge and discharge currents against 2 × I_tot, in each of 20 mismatch seeds | ≤ 9 % | 7.42 | 7.28 | 7.83 | 7.68 |
 
-The layout of the three cells is rendered in `doc/layout.png`, by `make layout`.
+The tfc_comp row comes from `signoff run signoff/tfc_comp.toml` after the comparator's resize, and the tfc_timing and tfc_mirror rows from the last `.ci/run` before it, on cells unchanged since. The layout of the three cells is rendered in `doc/layout.png`, by `make layout`.
 
-The rows added since that run have these figures, each from `signoff sim signoff/tfc.toml BENCH --corner CORNER` on the same cells (drawn cells extracted, the others schematic), outside CI:
-
-| Row | Limit | Figure | Source |
-|---|---|---|---|
-| inaccuracy, 20 seeds at tt | ≤ 0.5 °C (stretch 0.2) | 0.034 °C at the nominal seed | model bench at tt |
-| model_agreement, at 37 °C | ≤ 1 % | 0.015 % at tt | model bench at tt |
-| function | ≤ 1 count | 0 at tt, slow_cold, slow_cold_high and fast_hot | system bench at each corner |
-| function_tt, at 0 and 70 °C | 1.0 to 3.5 MHz | 1.145 and 2.451 MHz | system bench at tt |
-| logic_bench, logic_checks, logic_reset | 0 failures, ≥ 1000 checks, 0 unknowns | 0, 1254, 0 | logic bench (Icarus) |
-| setup_slack, hold_slack, routing | ≥ 0 ns, ≥ 0 ns, 0 | 187.1 ns, 0.187 ns, 0 | flow bench (OpenROAD, slow and fast corners, 5 % derate) |
-
-The model also prints an estimate of the noise of a 5 ms reading from .noise spectra (0.045 °C rms at tt), the reading's sensitivity to vref (−0.075 °C per mV at tt) and to vdd (−0.039 °C per V at tt), and the counts per °C of a 5 ms window (92.9 at tt). The whole run of `.ci/run` on these benches is not in this table yet. Open items are listed in `signoff/pending`: the datasheet, the recorded temperature sweep, and the comparator's delay under mismatch.
+The model also estimates the noise of a 5 ms reading from .noise spectra (0.046 °C rms at tt), the reading's sensitivity to vref (−0.077 °C per mV at tt) and the counts per °C of a 5 ms window (96.9 at tt), all from `make temperature-sweep`. The datasheet, `doc/datasheet.rst`, gives the design, the pins, the electrical characteristics over the corners, the conversion timing, wake-up, the trim procedure, the resolution, the reference and supply needs and the noise, and says what was not run.
 
 ## Using it
 
@@ -69,7 +63,7 @@ Two commands are needed, from the project's root:
 | `make oscillator` | Main job: the oscillator and sensitivity benches at tt, printing freq_mhz and pct_per_c |
 | `make test` | Installs the Python requirements in build/venv and runs the tests of the project's own measurements |
 
-`signoff` is a tool the project needs: it runs every bench at every corner and holds each figure to the specification's rows (`signoff run signoff/tfc.toml`, or `make signoff`). It must be installed on the machine, as must ngspice and the sky130A kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is the state of the project until the model and the logic exist. `.ci/run` installs what it needs, runs the tests, draws the layout, runs `signoff run` on every configuration in `signoff/`, and prints the verdicts, the pending list and its wall time (1183 s on 8 cores in the run above).
+`signoff` is a tool the project needs: it runs every bench at every corner and holds each figure to the specification's rows (`signoff run signoff/tfc.toml`, or `make signoff`, with build/venv/bin on the path for the model). It must be installed on the machine, as must ngspice, Icarus, Yosys, OpenROAD and the sky130A kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists what is not met yet. `.ci/run` installs what it needs, runs the tests, draws the layout, runs `signoff run` on every configuration in `signoff/`, and prints the verdicts, the pending list and its wall time.
 
 Other targets:
 
@@ -84,6 +78,8 @@ Other targets:
 | `make temperature-sweep` | The transistor clock from 0 to 70 °C in 5 °C steps at the four corners beside the model's curve, recorded in `results/temperature_sweep.txt` |
 | `make model-seeds` | The model over 20 mismatch seeds at tt, every seed recorded in `results/model_seeds.txt` |
 | `make model-plots` | `doc/temperature_sweep.png` and `doc/model_seeds.png` from the two records above |
+| `make wake-plots` | The internal nodes (latch, gate lines, OTA inputs, I_tot, v_cap) through a cold wake and a wake after a run at the four corners at 0, 37 and 70 °C, plotted into `build/wake_plots/` |
+| `make wake-figure` | `doc/wakeup.png` for the datasheet, from the last `make wake-plots` |
 | `make logic` | The Icarus testbench and reset test of tfc_ctrl |
 | `make flow` | The stock OpenROAD flow of tfc_ctrl on sky130hd at the slow and fast corners |
 
@@ -109,7 +105,7 @@ No row of the specification judges the recorded runs, so the whole sign-off does
 | tfc_startup | pd buffer, bias reference of both OTAs, a kick into Q1's emitter decided by a latch that is armed in power-down or near zero current and disarmed once the core runs, power-down clamps of both gate lines |
 | tfc_mirror | Self-cascoded NMOS reference and discharge sink, cascoded PMOS charge source, each output 2 × I_tot (drawn) |
 | tfc_timing | C_T (four cap_mim_m3_1 units, about 2.14 pF) and the make-before-break steering of the charge and discharge currents (drawn) |
-| tfc_comp | NMOS-pair preamplifier, push-pull gain stage, inverters and clock buffer (drawn) |
+| tfc_comp | nfet_01v8_lvt pair preamplifier with a 10 µA tail and pfet_01v8_lvt loads, push-pull gain stage, inverters and clock buffer (drawn) |
 | tfc_ladder | Six res_high_po units from vref with taps at 1/2 and 5/6, the tap mux and the power-down switch |
 | tfc_top | One instance of each, included by the benches |
 | tfc_ctrl | Conversion logic in SystemVerilog (`rtl/tfc_ctrl.sv`): blanking, window and sample guard timed in clk_ref cycles, a Gray-coded counter in the clk_osc domain, synthesised for sky130_fd_sc_hd by `flow/run_flow.py` |
