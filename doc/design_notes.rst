@@ -155,3 +155,8 @@ Missing logic image in the system deck
 --------------------------------------
 
 ngspice waits without end, with no error, when the .vvp that d_cosim names does not exist. The system deck compiles tfc_ctrl with iverilog in its own run folder and quits with an error when the compile fails, so a bad source path fails the run in a few seconds.
+
+Sign-off run time
+-----------------
+
+On the 8-core machine of 2026-12-23, ``signoff run signoff/tfc.toml`` at commit 28f2c30 took 3779 s for its rows, without the model rows, which gave no value there because build/venv was not on the path. The longest single runs were the system bench (about 1200 s a corner), the start-up bench (about 1100 s) and the wakeup bench (about 850 s), each one ngspice thread, with eight running at once for most of the run. The comparator bench alone at tt took 410 s, and the comparator before its resize took 690 s on the same bench while other runs shared the machine, so the resize is not what made the run long. The cause of the difference from the earlier whole runs of ``.ci/run`` (1183 and 1613 s) has not been found. ``.ci/run`` now runs the four configurations side by side. The three cell configurations, run that way at commit d72fe90, passed in under 5 minutes together. A whole ``.ci/run`` on this machine has not been timed since, and the 3779 s alone exceed its 30-minute aim.

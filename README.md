@@ -42,15 +42,15 @@ The figures below come from `signoff run signoff/tfc.toml` at commit 28f2c30 on 
 
 Every binding row is met. The sign-off run above was made without the model on its path, so its model rows gave no value there. Their figures come from the recorded model runs on the same cells, and `.ci/run` runs them with the rest. The wake-up stretch goal of 5 µs is missed at slow_cold and slow_cold_high, where the CTAT loop settles slowly (design notes, "Wake-up at slow_cold and the CTAT loop"), and stays listed in `signoff/pending`. wakeup is the worse of a cold wake and a wake after 10 µs of power-down that followed a run, and powerdown_current the worse of the current before the first run and after a run. Every figure taken from a running clock requires its last ten periods to lie within 0.2 % of their mean.
 
-The drawn cells pass their own configurations, each with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match and one row at the four corners:
+The drawn cells pass their own configurations (SIGNOFF PASS), each with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match and one row at the four corners:
 
 | Cell | Area | Row of its own configuration | Limit | tt | slow_cold | slow_cold_high | fast_hot |
 |---|---|---|---|---|---|---|---|
 | tfc_comp | 1294.2 µm² | comp_delay: delay at the design's ramp slope, with the tap mux, the switch drivers and 50 fF as load | ≤ 20 ns | 10.22 | 12.09 | 10.64 | 9.69 |
-| tfc_timing | 2358.9 µm² | vcap_load: capacitance on v_cap beyond C_T, from the ramps of the real mirror | ≤ 40 fF | 33.6 | 32.1 | 28.1 | 35.1 |
+| tfc_timing | 2358.9 µm² | vcap_load: capacitance on v_cap beyond C_T, from the ramps of the real mirror | ≤ 40 fF | 32.4 | 30.7 | 29.9 | 33.3 |
 | tfc_mirror | 2372.1 µm² | mirror_ratio: worst of the charge and discharge currents against 2 × I_tot, in each of 20 mismatch seeds | ≤ 9 % | 7.42 | 7.28 | 7.83 | 7.68 |
 
-The tfc_comp row comes from `signoff run signoff/tfc_comp.toml` after the comparator's resize, and the tfc_timing and tfc_mirror rows from the last `.ci/run` before it, on cells unchanged since. The layout of the three cells is rendered in `doc/layout.png`, by `make layout`.
+These rows come from `signoff run` on the three cell configurations at commit d72fe90 on 2026-12-23, run side by side as `.ci/run` runs them. The layout of the three cells is rendered in `doc/layout.png`, by `make layout`.
 
 The model also estimates the noise of a 5 ms reading from .noise spectra (0.046 °C rms at tt), the reading's sensitivity to vref (−0.077 °C per mV at tt) and the counts per °C of a 5 ms window (96.9 at tt), all from `make temperature-sweep`. The datasheet, `doc/datasheet.rst`, gives the design, the pins, the electrical characteristics over the corners, the conversion timing, wake-up, the trim procedure, the resolution, the reference and supply needs and the noise, and says what was not run.
 
@@ -63,7 +63,7 @@ Two commands are needed, from the project's root:
 | `make oscillator` | Main job: the oscillator and sensitivity benches at tt, printing freq_mhz and pct_per_c |
 | `make test` | Installs the Python requirements in build/venv and runs the tests of the project's own measurements |
 
-`signoff` is a tool the project needs: it runs every bench at every corner and holds each figure to the specification's rows (`signoff run signoff/tfc.toml`, or `make signoff`, with build/venv/bin on the path for the model). It must be installed on the machine, as must ngspice, Icarus, Yosys, OpenROAD and the sky130A kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists what is not met yet. `.ci/run` installs what it needs, runs the tests, draws the layout, runs `signoff run` on every configuration in `signoff/`, and prints the verdicts, the pending list and its wall time.
+`signoff` is a tool the project needs: it runs every bench at every corner and holds each figure to the specification's rows (`signoff run signoff/tfc.toml`, or `make signoff`, with build/venv/bin on the path for the model). It must be installed on the machine, as must ngspice, Icarus, Yosys, OpenROAD and the sky130A kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists what is not met yet. `.ci/run` installs what it needs, runs the tests, draws the layout, runs `signoff run` on every configuration in `signoff/`, side by side, and prints the verdicts, the pending list and its wall time. On the 8-core machine of 2026-12-23 the macro's sign-off alone took 3779 s without its model rows, so `.ci/run` exceeds its 30-minute aim there (design notes, "Sign-off run time").
 
 Other targets:
 
