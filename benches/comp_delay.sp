@@ -1,4 +1,4 @@
-tfc comparator delay at the ramp slope, loaded by the tap mux, the switch drivers and the clock load
+tfc comparator delay at the ramp slope, loaded by the tap mux, the switch drivers, the routes and the clock load
 .include ../cells/tfc_mirror.spice
 .include ../cells/tfc_timing.spice
 .include ../cells/tfc_ladder.spice
@@ -19,10 +19,16 @@ iitot vdd itot 1.8u
 iicomp vdd icomp 2u
 
 xmirror itot charge discharge pd pdb vdd 0 tfc_mirror
-xtiming charge discharge phase phaseb vcap pd pdb vdd 0 tfc_timing
+xtiming charge discharge phase phaseb vcap pd vdd 0 tfc_timing
 xladder vref phase phaseb vth pd pdb vdd 0 tfc_ladder
 xcomp vcap vth icomp phase phaseb clk_out pd pdb vdd 0 tfc_comp
 cload clk_out 0 50f
+
+* routes between the cells, as estimated in tfc_top
+cw_vcap vcap 0 0.48f
+cw_vth vth 0 1.1f
+cw_phase phase 0 4.4f
+cw_phaseb phaseb 0 4.6f
 
 .control
 set num_threads=1

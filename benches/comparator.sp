@@ -9,15 +9,15 @@ rpd pd_source pd 1k
 .control
 set num_threads=1
 save xtop.vcap xtop.vth xtop.phase vdd
-tran 0.2n 12u 0 0.5n
+tran 0.2n 10u 0 0.5n
 wrdata decisions.txt v(xtop.vcap) v(xtop.vth) v(xtop.phase)/v(vdd)
 alterparam vdd=1.62
 reset
-tran 0.2n 12u 0 0.5n
+tran 0.2n 10u 0 0.5n
 wrdata decisions_low.txt v(xtop.vcap) v(xtop.vth) v(xtop.phase)/v(vdd)
 alterparam vdd=1.98
 reset
-tran 0.2n 12u 0 0.5n
+tran 0.2n 10u 0 0.5n
 wrdata decisions_high.txt v(xtop.vcap) v(xtop.vth) v(xtop.phase)/v(vdd)
 .endc
 .end

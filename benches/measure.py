@@ -351,42 +351,105 @@ def transitions(changes, old, new):
     return found
 
 
+def one_rise(changes, name, path):
+    """Time of the only rise of a one-bit signal that starts low and never goes unknown."""
+    if not changes or changes[0][1] != "0":
+        raise RecordError(f"{path}: {name} does not start low")
+    if any(value not in ("0", "1") for _, value in changes):
+        raise RecordError(f"{path}: {name} goes unknown")
+    rises = transitions(changes, "0", "1")
+    if len(rises) != 1:
+        raise RecordError(f"{path}: {name} rises {len(rises)} times, not once")
+    return rises[0], transitions(changes, "1", "0")
+
+
+def on_time(what, moment, edge, tolerance):
+    if not edge <= moment <= edge + tolerance:
+        raise RecordError(f"{what} at {moment * 1e6:.4f} us, not within {tolerance * 1e9:g} ns after "
+                          f"the clk_ref edge at {edge * 1e6:.4f} us")
+
+
 def conversion(args):
-    """Count read at ready against the rising clock edges that fall inside the logic's own window."""
-    time, (clock,) = read_record(args.clock, 1)
+    """Count read at ready against the clk_out edges that the synchroniser admits in the window
+    that the clk_ref edges give, with the logic's enable, ready and pd held to that timing."""
+    if args.blank < 0 or args.window < 8 or args.guard < 2:
+        raise RecordError("blank must be at least 0, window at least 8 and guard at least 2 cycles")
+    time, (reference, power_down, clock) = read_record(args.record, 3)
     signals = read_vcd(args.logic)
     bits = [f"count{bit}" for bit in range(args.bits)]
-    missing = [name for name in ("ready", "window", *bits) if name not in signals]
+    missing = [name for name in ("ready", "enable", *bits) if name not in signals]
     if missing:
-        raise RecordError(f"{args.logic}: no {', '.join(missing)}, so the count was never read")
+        raise RecordError(f"{args.logic}: no {', '.join(missing)}, so the conversion cannot be checked")
 
-    rises = transitions(signals["ready"], "0", "1")
-    if not rises:
-        raise RecordError(f"{args.logic}: ready never rose")
-    ready = rises[0]
-    values = [value_at(signals[name], ready) for name in bits]
+    # release of pd
+    if power_down[0] < args.level:
+        raise RecordError(f"{args.record}: pd starts low")
+    releases = crossings(time, power_down, args.level, rising=False)
+    if len(releases) == 0:
+        raise RecordError(f"{args.record}: pd never fell")
+    release = releases[0]
+
+    # window from the clk_ref edges
+    # tfc_ctrl lowers pd at clk_ref edge s, raises the enable at edge s + blank + 1, lowers it
+    # window edges later, samples the Gray count at the edge guard - 2 after that and raises
+    # ready at the edge guard after it
+    edges = crossings(time, reference, args.level)
+    before = np.nonzero(edges <= release)[0]
+    if len(before) == 0:
+        raise RecordError(f"{args.record}: pd fell before the first clk_ref edge")
+    first = before[-1]
+    on_time("pd fell", release, edges[first], args.pd_tolerance)
+    held = power_down[time <= edges[first]]
+    if held.min() < (1 - args.droop) * held.max():
+        raise RecordError(f"{args.record}: pd dips to {held.min():.3g} V before the logic releases it")
+    opening = first + args.blank + 1
+    closing = opening + args.window
+    readying = closing + args.guard
+    if readying >= len(edges):
+        raise RecordError(f"{args.record}: the record ends before the clk_ref edge of ready")
+    opened, closed, sample, ready = edges[opening], edges[closing], edges[readying - 2], edges[readying]
+
+    # logic against that timing
+    rise, falls = one_rise(signals["enable"], "enable", args.logic)
+    on_time("enable rose", rise, opened, args.tolerance)
+    if len(falls) != 1:
+        raise RecordError(f"{args.logic}: enable falls {len(falls)} times, not once")
+    on_time("enable fell", falls[0], closed, args.tolerance)
+    logic_ready, _ = one_rise(signals["ready"], "ready", args.logic)
+    on_time("ready rose", logic_ready, ready, args.tolerance)
+    if np.any(crossings(time, power_down, args.level) < ready):
+        raise RecordError(f"{args.record}: pd rises again before ready")
+
+    values = [value_at(signals[name], logic_ready) for name in bits]
     if any(value not in ("0", "1") for value in values):
         raise RecordError(f"{args.logic}: the count at ready is {''.join(v or '?' for v in reversed(values))}, "
                           f"so the count was never read")
     count = sum(1 << bit for bit, value in enumerate(values) if value == "1")
 
-    opened = [when for when in transitions(signals["window"], "0", "1") if when <= ready]
-    if not opened:
-        raise RecordError(f"{args.logic}: the window never opened before ready")
-    opened = opened[-1]
-    closed = [when for when in transitions(signals["window"], "1", "0") if opened < when <= ready]
-    if not closed:
-        raise RecordError(f"{args.logic}: the window did not close before ready")
-    closed = closed[0]
-    if time[0] > opened or time[-1] < closed:
-        raise RecordError(f"{args.clock} does not cover the window from {opened:g} to {closed:g} s")
-
-    edges = crossings(time, clock, args.level)
-    inside = int(np.count_nonzero((edges > opened) & (edges < closed)))
-    if inside == 0:
+    # admitted edges
+    # clk_out edge k steps the counter when edge k - 2 lies in (opened, closed], because the
+    # enable passes two flops, and it must come before the sample. An edge within the
+    # resolution of a window end can fall on either side in the logic, so both counts stand.
+    rising = crossings(time, clock, args.level)
+    inside = (rising > opened) & (rising <= closed)
+    admitted = np.nonzero(inside)[0] + 2
+    if len(admitted) == 0:
         raise RecordError("no clock edge inside the window, so the oscillator did not run")
-    return {"count": count, "window_edges": inside, "window_us": 1e6 * (closed - opened),
-            "count_error": abs(count - inside)}
+    if admitted[-1] >= len(rising):
+        raise RecordError(f"{args.record}: clk_out stops before the last edge that the window admits")
+    if rising[admitted[-1]] >= sample:
+        raise RecordError("an admitted clk_out edge comes after the count is sampled, so the guard is too short")
+    expected = {len(admitted)}
+    for end in (opened, closed):
+        near = np.abs(rising - end) < args.resolution
+        if np.any(near):
+            expected.add(len(admitted) - int(np.count_nonzero(near & inside)) + int(np.count_nonzero(near & ~inside)))
+            print(f"measure conversion: a clk_out edge lies within {args.resolution * 1e9:g} ns of the "
+                  f"window end at {end * 1e6:.4f} us, so a count of {' or '.join(map(str, sorted(expected)))} "
+                  f"stands", file=sys.stderr)
+    error = min(abs(count - value) for value in expected)
+    return {"count": count, "window_edges": len(admitted), "window_us": 1e6 * (closed - opened),
+            "ready_us": 1e6 * logic_ready, "count_error": error}
 
 
 def parser():
@@ -447,10 +510,21 @@ def parser():
     command.set_defaults(run=power)
 
     command = commands.add_parser("conversion")
-    command.add_argument("clock", help="clk_out of the macro")
-    command.add_argument("logic", help="VCD of ready, window and count0 up of the logic")
-    command.add_argument("--level", type=float, required=True, help="clock threshold, V")
+    command.add_argument("record", help="clk_ref, pd and clk_out")
+    command.add_argument("logic", help="VCD of enable, ready and count0 up, as the logic drives them")
+    command.add_argument("--level", type=float, required=True, help="threshold of every analog signal, V")
+    command.add_argument("--blank", type=int, required=True, help="blank_cycles of the conversion")
+    command.add_argument("--window", type=int, required=True, help="window_cycles of the conversion, at least 8")
+    command.add_argument("--guard", type=int, required=True, help="clk_ref cycles from the window's close to ready")
     command.add_argument("--bits", type=int, default=16, help="width of the count")
+    command.add_argument("--tolerance", type=float, default=5e-9,
+                         help="latest that enable and ready may follow their clk_ref edge, s")
+    command.add_argument("--pd-tolerance", type=float, default=10e-9,
+                         help="latest that pd may cross the level after its clk_ref edge, s")
+    command.add_argument("--droop", type=float, default=0.1,
+                         help="largest dip of pd below its highest level before the release, as a share")
+    command.add_argument("--resolution", type=float, default=1e-9,
+                         help="closeness of a clk_out edge to a window end below which either side stands, s")
     command.set_defaults(run=conversion)
     return main
 

@@ -15,7 +15,7 @@ iitot vdd itot 1.8u
 xmirror itot charge discharge pd pdb vdd 0 tfc_mirror
 vsense_charge charge charge_in 0
 vsense_discharge discharge_in discharge 0
-xtiming charge_in discharge_in phase phaseb vcap pd pdb vdd 0 tfc_timing
+xtiming charge_in discharge_in phase phaseb vcap pd vdd 0 tfc_timing
 
 * phase held by the bench through the inverters' output resistance, charging for 4 us and then discharging
 vphase phase_source 0 pwl(0 {vdd} 4u {vdd} 4.002u 0)

@@ -33,10 +33,10 @@ while $case <= $case_count
   set temperature = $temperatures[$case]
   set supply = $supplies[$case]
   set change = $changes[$case]
-  * a reset costs more than the operating point, so only a new supply gets one
+  * both sources on vdd are altered in place, which costs less than a reset
   if $change
-    alterparam vdd = $supply
-    reset
+    alter vdd dc = $supply
+    alter vtrim_high dc = $supply
   end
   option temp = $temperature
   op

@@ -20,7 +20,7 @@ iicomp vdd icomp {icomp}
 xmirror itot charge discharge pd pdb vdd 0 tfc_mirror
 vsense_charge charge charge_in 0
 vsense_discharge discharge_in discharge 0
-xtiming charge_in discharge_in phase phaseb vcap pd pdb vdd 0 tfc_timing
+xtiming charge_in discharge_in phase phaseb vcap pd vdd 0 tfc_timing
 xladder vref phase phaseb vth pd pdb vdd 0 tfc_ladder
 xcomp vcap vth icomp phase phaseb clk_out pd pdb vdd 0 tfc_comp
 cload clk_out 0 50f

@@ -9,7 +9,7 @@ rpd pd_source pd 1k
 .control
 set num_threads=1
 save clk_out
-tran 1n 30u 0 2n
+tran 1n 20u 0 2n
 wrdata clock.txt v(clk_out)
 .endc
 .end

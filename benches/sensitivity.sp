@@ -10,13 +10,13 @@ rpd pd_source pd 1k
 set num_threads=1
 save clk_out
 option temp=32
-tran 1n 30u 0 2n
+tran 1n 20u 0 2n
 wrdata clock32.txt v(clk_out)
 option temp=37
-tran 1n 30u 0 2n
+tran 1n 20u 0 2n
 wrdata clock37.txt v(clk_out)
 option temp=42
-tran 1n 30u 0 2n
+tran 1n 20u 0 2n
 wrdata clock42.txt v(clk_out)
 .endc
 .end

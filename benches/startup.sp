@@ -8,7 +8,7 @@ rpd pd 0 1k
 .control
 set num_threads=1
 save clk_out
-tran 1n 150u 0 2n
+tran 1n 130u 0 2n
 wrdata clock.txt v(clk_out)
 .endc
 .end

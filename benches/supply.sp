@@ -11,12 +11,12 @@ set num_threads=1
 save clk_out xtop.xcore.sense1 xtop.qa
 alterparam vdd=1.62
 reset
-tran 1n 30u 0 2n
+tran 1n 20u 0 2n
 wrdata clock_low.txt v(clk_out)
 wrdata offset_low.txt v(xtop.xcore.sense1)-v(xtop.qa)
 alterparam vdd=1.98
 reset
-tran 1n 30u 0 2n
+tran 1n 20u 0 2n
 wrdata clock_high.txt v(clk_out)
 wrdata offset_high.txt v(xtop.xcore.sense1)-v(xtop.qa)
 .endc

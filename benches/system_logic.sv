@@ -8,11 +8,13 @@ module system_logic (
   input  logic [7:0]  blank_cycles,
   input  logic [15:0] window_cycles,
   input  logic        clk_osc,
-  output logic        pd,
+  output logic        pd_n,
   output logic [15:0] count,
   output logic        ready,
-  output logic        window
+  output logic        enable
 );
+
+  logic pd;
 
   tfc_ctrl control (
     .clk_ref(clk_ref), .rst_n(rst_n), .start(start), .continuous(continuous),
@@ -20,7 +22,10 @@ module system_logic (
     .pd(pd), .count(count), .ready(ready)
   );
 
-  // the counter steps on the clk_osc edges at which this synchronised enable is high
-  assign window = control.enable_sync;
+  // d_cosim outputs start at zero, which must mean power-down, so pd leaves inverted
+  assign pd_n = ~pd;
+
+  // window enable in the clk_ref domain, before its synchroniser
+  assign enable = control.window_enable;
 
 endmodule

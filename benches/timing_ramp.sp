@@ -28,12 +28,15 @@ rphaseb phaseb_source phaseb 1k
 xmirror itot charge discharge pd pdb vdd 0 tfc_mirror
 vsense_charge charge charge_in 0
 vsense_discharge discharge_in discharge 0
-xtiming charge_in discharge_in phase phaseb vcap pd pdb vdd 0 tfc_timing
+xtiming charge_in discharge_in phase phaseb vcap pd vdd 0 tfc_timing
 
 * comparator on vcap, its threshold from the ladder
 xladder vref phase phaseb vth pd pdb vdd 0 tfc_ladder
 xcomp vcap vth icomp comp_phase comp_phaseb clk_out pd pdb vdd 0 tfc_comp
 cload clk_out 0 50f
+
+* route from tfc_timing to the comparator, as estimated in tfc_top
+cw_vcap vcap 0 0.48f
 
 * bare capacitor, four units on a 1 V/us ramp
 vramp ramp 0 pwl(0 0 1u 0 2u 1)

@@ -1,4 +1,4 @@
-tfc oscillator at 0 C with the slowest trim pair, trim_r1 at 15 and trim_r2 at 0
+tfc oscillator at 0 C with the slowest trim pins, trim_r1 at 15 and trim_r2 at 0, which the core decodes as trim_r1 11
 .include ../cells/tfc_top.spice
 .include macro.inc
 

@@ -40,13 +40,18 @@ xmout_pf decide side_cap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=1.5 as=0.29
 * full copy of the threshold side, 1.6 mV at the input
 xmcopya sink_gate side_th vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmcopyb sink_gate side_th vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* narrow nmos diode, output at three times it
-* 0.5/2 um, 5.3 mV vt sigma with the kit's narrow-width factor, 1.3 mV at the input
-xmsink sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* three 0.5/2 um units, 0.7 mV at the input
+* narrow nmos diode in two 0.5/2 um halves, output at three times it
+* the halves sit between the copies, three on each side, so the diode is on the copies' centroid
+* 3.7 mV vt sigma for the pair of halves, 0.9 mV at the input
+xmsink_a sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmsink_b sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* six 0.5/2 um units, 0.5 mV at the input
 xmout_na decide sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xmout_nb decide sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xmout_nc decide sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmout_nd decide sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmout_ne decide sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmout_nf decide sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * inverters and clock buffer
 * minimum sense inverter to keep the decide node light, stages then taper up to the 50 fF clock load

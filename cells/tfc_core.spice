@@ -138,8 +138,6 @@ xinv_t1_0_n t1_0_b t1_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 
 xinv_t1_0_p t1_0_b t1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xinv_t1_1_n t1_1_b t1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xinv_t1_1_p t1_1_b t1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xinv_t1_2_n t1_2_b t1_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xinv_t1_2_p t1_2_b t1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xinv_t1_3_n t1_3_b t1_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xinv_t1_3_p t1_3_b t1_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xinv_t2_0_n t2_0_b t2_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -150,6 +148,23 @@ xinv_t2_2_n t2_2_b t2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 
 xinv_t2_2_p t2_2_b t2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xinv_t2_3_n t2_3_b t2_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xinv_t2_3_p t2_3_b t2_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* trim pair limit
+* trim_r1 of 12 or more with trim_r2 of 3 or less takes K so near V_BE/V_PTAT at 0 C that an
+* OTA1 offset can stop the clock, so bit 2 of trim_r1 is cleared there and the pair decodes
+* as trim_r1 - 4
+xlim_nand3_n1 lim_b t1_3 lim_m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlim_nand3_n2 lim_m1 t2_3_b lim_m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlim_nand3_n3 lim_m2 t2_2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlim_nand3_p1 lim_b t1_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlim_nand3_p2 lim_b t2_3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlim_nand3_p3 lim_b t2_2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlim_nand2_n1 t1_2c_b t1_2 lim_m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlim_nand2_n2 lim_m3 lim_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlim_nand2_p1 t1_2c_b t1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlim_nand2_p2 t1_2c_b lim_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlim_inv_n t1_2c t1_2c_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlim_inv_p t1_2c t1_2c_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * r1 sense tap mux
 * four levels of gates in series sit near 0.75 v, where both devices are weak at slow_cold, and
@@ -202,14 +217,14 @@ xs1sw2_3_ln s1m1_6 t1_1_b s1m2_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.
 xs1sw2_3_lp s1m1_6 t1_1 s1m2_3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xs1sw2_3_hn s1m1_7 t1_1 s1m2_3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xs1sw2_3_hp s1m1_7 t1_1_b s1m2_3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xs1sw3_0_ln s1m2_0 t1_2_b s1m3_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xs1sw3_0_lp s1m2_0 t1_2 s1m3_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xs1sw3_0_hn s1m2_1 t1_2 s1m3_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xs1sw3_0_hp s1m2_1 t1_2_b s1m3_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xs1sw3_1_ln s1m2_2 t1_2_b s1m3_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xs1sw3_1_lp s1m2_2 t1_2 s1m3_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xs1sw3_1_hn s1m2_3 t1_2 s1m3_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xs1sw3_1_hp s1m2_3 t1_2_b s1m3_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_0_ln s1m2_0 t1_2c_b s1m3_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_0_lp s1m2_0 t1_2c s1m3_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_0_hn s1m2_1 t1_2c s1m3_0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_0_hp s1m2_1 t1_2c_b s1m3_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_1_ln s1m2_2 t1_2c_b s1m3_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_1_lp s1m2_2 t1_2c s1m3_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_1_hn s1m2_3 t1_2c s1m3_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xs1sw3_1_hp s1m2_3 t1_2c_b s1m3_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xs1sw4_0_ln s1m3_0 t1_3_b sense1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xs1sw4_0_lp s1m3_0 t1_3 sense1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xs1sw4_0_hn s1m3_1 t1_3 sense1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
@@ -409,7 +424,9 @@ cw_r2t14 r2t14 vss 2f
 cw_r2t15 r2t15 vss 2f
 cw_t1_0_b t1_0_b vss 2f
 cw_t1_1_b t1_1_b vss 2f
-cw_t1_2_b t1_2_b vss 2f
+cw_t1_2c_b t1_2c_b vss 2f
+cw_t1_2c t1_2c vss 2f
+cw_lim_b lim_b vss 1f
 cw_t1_3_b t1_3_b vss 2f
 cw_t2_0_b t2_0_b vss 2f
 cw_t2_1_b t2_1_b vss 2f

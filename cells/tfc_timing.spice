@@ -1,4 +1,4 @@
-.subckt tfc_timing src snk phase phaseb vcap pd pdb vdd vss
+.subckt tfc_timing src snk phase phaseb vcap pd vdd vss
 
 * timing capacitor, four square units under the capm width limit
 * 16.205 um plus the kit's 0.15 um edge term gives 535 ff a unit

@@ -53,7 +53,7 @@ Macro (tfc_top)
      - Power-down, active high
    * - trim_r1[3:0]
      - in
-     - R1 trim (sensitivity), ±16 % in 2 % steps, code 8 at mid range
+     - R1 trim (sensitivity), ±16 % in 2 % steps, code 8 at mid range. Codes 12 to 15 act as 8 to 11 while trim_r2 is 3 or less
    * - trim_r2[3:0]
      - in
      - R2 trim (level), ±16 % in 2 % steps, code 8 at mid range
@@ -73,7 +73,7 @@ Conversion logic (tfc_ctrl)
      - Function
    * - clk_ref
      - in
-     - Reference clock, 1 MHz nominal
+     - Reference clock, 1 MHz nominal, at most 4 MHz
    * - rst_n
      - in
      - Reset, asserted asynchronously and released through a two-flop synchroniser
@@ -107,7 +107,7 @@ Electrical characteristics
 
 The least, typical and greatest figures are taken over the four sign-off corners with both trims at code 8: tt (1.8 V, 37 °C, vref 1.2 V), slow_cold (ss, 1.62 V, 0 °C, vref 1.23 V, resistors and capacitors high), slow_cold_high (ss, 1.98 V, 0 °C, vref 1.23 V, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 °C, vref 1.17 V, resistors and capacitors low). The typical figure is the one at tt. A row with a temperature in its conditions is run at that temperature at every corner. A row with only a typical figure is run at tt alone.
 
-The source column names the run. "Extracted" means that tfc_comp, tfc_timing and tfc_mirror are simulated from their layout (capacitance only) inside the macro and the other cells from their schematics with estimated wire loads. "Model" means the error and noise model of ``model/``, whose parameters come from block simulations of the same cells at the same corner. Sign-off is ``signoff run signoff/tfc.toml`` at commit 28f2c30.
+The source column names the run. "Extracted" means that tfc_comp, tfc_timing and tfc_mirror are simulated from their layout (capacitance only) inside the macro and the other cells from their schematics with estimated wire loads. "Model" means the error and noise model of ``model/``, whose parameters come from block simulations of the same cells at the same corner. Sign-off is ``signoff run signoff/tfc.toml`` in a clean-clone run of ``.ci/run`` at commit 426a588.
 
 .. list-table::
    :header-rows: 1
@@ -120,62 +120,62 @@ The source column names the run. "Extracted" means that tfc_comp, tfc_timing and
      - Unit
      - Source
    * - Clock frequency, 37 °C
-     - 1.489
-     - 1.913
-     - 2.511
+     - 1.476
+     - 1.893
+     - 2.481
      - MHz
      - Extracted, sign-off
    * - Clock spread, 37 °C, 10 mismatch seeds at tt, mean ± 3σ
-     - 1.670
+     - 1.542
      -
-     - 2.087
+     - 2.153
      - MHz
      - Extracted, sign-off
    * - Sensitivity (f42 − f32)/(10 f37)
-     - 1.013
-     - 1.014
-     - 1.017
+     - 1.007
+     - 1.007
+     - 1.011
      - %/°C
      - Extracted, sign-off
    * - Clock at 0 °C and at 70 °C, whole macro at tt
-     - 1.176
+     - 1.167
      -
-     - 2.537
+     - 2.505
      - MHz
      - Extracted, sign-off (system bench)
    * - Period change, vdd 1.62 to 1.98 V, 37 °C
      -
-     - 0.010
+     - 0.028
      -
      - %
      - Extracted, sign-off
    * - Comparator delay at the ramp slope, 37 °C
-     - 8.93
-     - 10.29
-     - 12.52
+     - 10.16
+     - 11.42
+     - 13.32
      - ns
      - Extracted, sign-off
    * - Wake-up, pd falling to a settled clock
-     - 2.47
-     - 4.01
-     - 7.33
+     - 2.54
+     - 3.56
+     - 7.38
      - µs
      - Extracted, sign-off
    * - Start-up on a 100 µs supply ramp with pd low
-     - 0.86
-     - 1.60
-     - 3.20
+     - 1.00
+     - 1.30
+     - 2.25
      - µs
      - Extracted, sign-off
    * - Power from vdd and vref, converting, 37 °C
      -
-     - 108.8
+     - 109.4
      -
      - µW
      - Extracted, sign-off
    * - Current from vdd and vref, pd high, 37 °C
      -
-     - 8.0
+     - 8.1
      -
      - nA
      - Extracted, sign-off
@@ -191,7 +191,7 @@ The source column names the run. "Extracted" means that tfc_comp, tfc_timing and
      - 69.6
      - °
      - Extracted, sign-off
-   * - Count error of a conversion, 50-cycle window
+   * - Count error of a conversion, 12.5 µs window
      - 0
      - 0
      - 0
@@ -199,10 +199,10 @@ The source column names the run. "Extracted" means that tfc_comp, tfc_timing and
      - Extracted, sign-off (system bench)
    * - Error after the fit, 30 to 45 °C, worst of 20 seeds at tt
      -
-     - 0.041
+     - 0.136
      -
      - °C
-     - Model, make model-seeds
+     - Model, sign-off (systematic error plus the 3σ frozen calibration error of 100 averaged conversions)
    * - Error after the fit, 30 to 45 °C, nominal seed
      - 0.028
      - 0.035
@@ -210,11 +210,11 @@ The source column names the run. "Extracted" means that tfc_comp, tfc_timing and
      - °C
      - Model, make temperature-sweep
    * - Model period against transistors, 37 °C
-     - 0.016
-     - 0.016
-     - 0.082
+     - 0.051
+     - 0.058
+     - 0.058
      - %
-     - Model, make temperature-sweep
+     - Model, sign-off
    * - Counts per °C, 5 ms window, 37 °C
      - 75.6
      - 96.9
@@ -234,7 +234,7 @@ The source column names the run. "Extracted" means that tfc_comp, tfc_timing and
      - °C rms
      - Model, make temperature-sweep
 
-The rows marked sign-off come from ``signoff run signoff/tfc.toml`` at the commit named above, run on 2026-12-23, with the model rows left out of that run. The model rows come from the recorded runs that they name (``results/model_seeds.txt``, ``results/temperature_sweep.txt``) on the same cells. The wake-up stretch goal of 5 µs is missed at slow_cold (7.33 µs) and slow_cold_high (5.90 µs), where the CTAT loop settles slowly. The binding limit is 20 µs.
+The rows marked sign-off come from ``signoff run signoff/tfc.toml`` at the commit named above, run on 2026-12-23 with the model on its path. The rows marked make temperature-sweep come from the last recorded sweep (``results/temperature_sweep.txt``), made before the model's supply curves and the estimated routes between cells, and were not made again. The wake-up stretch goal of 5 µs is missed at slow_cold (7.38 µs) and slow_cold_high (5.61 µs), where the CTAT loop settles slowly. The binding limit is 20 µs.
 
 Conversion timing
 -----------------
@@ -253,14 +253,20 @@ Every step of tfc_ctrl is counted in clk_ref cycles, so a slow or stopped oscill
      - blank_cycles + 1
    * - Window
      - max(window_cycles, 8)
+   * - Window closed to count sample
+     - 22
    * - Window closed to ready
      - 24
    * - ready to pd high (single shot)
      - 1
 
-The 24-cycle guard covers three periods of the slowest clock that the trims give (0.163 MHz, about 18.4 µs), during which the counter can still take an edge through the enable's synchroniser, and two clk_ref cycles for the count's own synchroniser. With blank_cycles at 20 and window_cycles at 5000 a conversion takes 5045 cycles, 5.05 ms at 1 MHz. The count is held in a Gray-coded counter in the clk_osc domain and read through a two-flop synchroniser once it is still, so no bit can be caught mid-change. The counter is cleared whenever no conversion runs, so a stopped clock reads zero. The logic is timed by the stock OpenROAD flow for sky130hd at the slow and fast corners with a 5 % derate, with clk_ref at 1 MHz and clk_osc at 5 MHz (``make flow``).
+The count is sampled 22 cycles after the window closes and ready rises two cycles later. The counter can still take two clk_osc edges after the close through the enable's synchroniser, and a third if its first flop resolves late. At 1 MHz the 22 µs hold three periods of any clock of at least 0.136 MHz. With blank_cycles at 20 and window_cycles at 5000 a conversion takes 5045 cycles, 5.05 ms at 1 MHz. The count is held in a Gray-coded counter in the clk_osc domain and read through a two-flop synchroniser once it is still, so no bit can be caught mid-change. The counter is cleared whenever no conversion runs, so a stopped clock reads zero.
 
-The 5 ms conversion is carried by the model, which computes the counts of a 5000-cycle window, and by the logic testbench, which runs windows of 5000 and 65535 cycles against its reference model. The whole macro with tfc_ctrl is simulated on transistors with a 50-cycle window at every corner (system bench). No transistor run of a full 5 ms window has been made.
+tfc_ctrl is timed for clk_ref up to 4 MHz by the stock OpenROAD flow for sky130hd at the slow and fast corners with a 5 % derate, with clk_ref at 4 MHz and clk_osc at 5 MHz (``make flow``). Every step scales with the clk_ref period, so the guard covers clocks down to 3 f_ref/22. Every permitted trim pair needs clk_ref of at most 1 MHz. At 4 MHz the guard covers clocks down to 0.545 MHz, which includes code 8 at every locked corner (0.914 MHz at slow_cold and 0 °C, system bench). blank_cycles must cover the wake-up time at the chosen clk_ref, and window_cycles f_osc/f_ref must stay below 65535.
+
+The count is within one count of the rising edges of clk_out in the window for every clock of at least 0.091 MHz with clk_ref at 1 MHz. At or above 0.136 MHz every edge that the synchroniser admits is in the counter before the sample, and the one count is the synchroniser's uncertainty at the window's ends. Between 0.091 and 0.136 MHz the edge admitted by a late resolution can step the counter as it is sampled, and the Gray code then gives the count before or after it. Below 0.091 MHz the count can be short by two, and below 0.045 MHz by three. The three limits scale with clk_ref as 3 f_ref/22, 2 f_ref/22 and f_ref/22. The logic testbench's directed cases at 0.1, 0.08 and 0.04 MHz, in RTL where no flop resolves late, leave 0, 1 and 2 admitted edges after the sample.
+
+The 5 ms conversion is carried by the model, which computes the counts of a 5000-cycle window, and by the logic testbench, which runs windows of 5000 and 65535 cycles against its reference model. The whole macro with tfc_ctrl is simulated on transistors at every corner (system bench) with clk_ref at 4 MHz, blank_cycles 40 and a 50-cycle (12.5 µs) window. Its measure takes the window from the clk_ref edges, holds the logic's enable and ready to them within 5 ns and pd to its release, and compares the count with the clk_out edges that the synchroniser admits. No transistor run of a full 5 ms window has been made.
 
 Power-down and wake-up
 ----------------------
@@ -280,16 +286,18 @@ Accuracy comes from a two-point fit of count against temperature, taken at 32 an
 
    T = 32 °C + 10 °C × (N − N32) / (N42 − N32)
 
+Each calibration count is the mean of 100 consecutive conversions in continuous mode (about 0.5 s). The fit carries each point's error into every reading, weighted by (42 − T)/10 and (T − 32)/10. With 100 conversions a point carries 0.023 °C rms, which leaves 0.09 °C at 3σ at 45 °C, and about 0.36 °C at 0 °C and 0.32 °C at 70 °C, where the fit extrapolates (model, ``make model-seeds``). The model's inaccuracy figure adds this frozen calibration error at 3σ to the systematic error of each seed.
+
 The trims only centre the clock and its slope, and the fit removes what is left. At tt and 37 °C each code of trim_r1 moves the frequency by about −4 % and the sensitivity by about +0.033 %/°C, and each code of trim_r2 moves the frequency by +2.2 % near code 8 (+4.2 % from code 0 to 1) and the sensitivity by about −0.033 %/°C near code 8 (−0.077 %/°C from code 0 to 1) (``make trim-sweep``, ``results/trim_sweep.txt``, each trim with the other at code 8). The two trims are coupled, so both codes are solved together. A part is centred as follows:
 
 1. Take N32 and N42 at codes 8 and 8.
 2. Form the clock at 37 °C, f37 = (N32 + N42) / (2 t_window), and the sensitivity, S = 100 (N42 − N32) / (5 (N32 + N42)) %/°C.
-3. For each of the 256 pairs of codes, predict the clock as f37 times the frequency ratios of both codes to code 8 in the trim sweep, and the sensitivity as S plus the sensitivity steps of both codes from code 8. Choose the pair whose prediction minimises (f / 1.9 MHz − 1)² + (S / (1 %/°C) − 1)².
+3. For each of the 208 permitted pairs of codes (every pair except trim_r1 of 12 or more with trim_r2 of 3 or less), predict the clock as f37 times the frequency ratios of both codes to code 8 in the trim sweep, and the sensitivity as S plus the sensitivity steps of both codes from code 8. Choose the pair whose prediction minimises (f / 1.9 MHz − 1)² + (S / (1 %/°C) − 1)².
 4. Take N32 and N42 again at the chosen codes. Only this second pair enters the fit.
 
 The prediction in step 3 treats the two trims as independent, which the trim sweep, run one trim at a time, does not test. Whatever it misses is removed by the second calibration, because the fit never uses the prediction.
 
-Every pair of codes is permitted. The slowest pair (trim_r1 = 15, trim_r2 = 0) gives 0.163 MHz at slow_cold and 0 °C (``make trim-slowest``, ``results/trim_slowest.txt``, schematic), which the 24-cycle guard of tfc_ctrl covers down to 0.136 MHz. At that pair (R1 + R2)/R1 is about 16, so I_tot is a small difference of V_PTAT (R1 + R2)/R1 and V_BE, and OTA1's offset moves it more than at code 8. No mismatch run of that pair has been made. A clock slower than 0.136 MHz can still step the Gray-coded counter as it is sampled, and the sample then takes the count before or after that edge, an error of one count. The fastest pair (trim_r1 = 0, trim_r2 = 15) gives 4.66 MHz at fast_hot and 70 °C (``make trim-fastest``, ``results/trim_fastest.txt``), below the 5 MHz at which tfc_ctrl is timed and tested. The sensitivity row of 0.8 to 1.5 %/°C holds at code 8. At trim_r1 code 0 the sweep gives 0.789 %/°C, and codes 1 to 15 give 0.814 to 1.290 %/°C.
+The core limits the pairs. At trim_r1 of 12 or more with trim_r2 of 3 or less, (R1 + R2)/R1 falls to 16 to 17, so near V_BE/V_PTAT at 0 °C that I_tot is a small difference and OTA1's offset, multiplied by (R1 + R2)/R1, decides whether the clock runs at all. Under mismatch the pair 15 and 0 can stop the clock or let it run at a few tens of kilohertz at slow_cold and 0 °C (design review, case R24). The trim decoder therefore clears bit 2 of trim_r1 in that corner of the code plane, so those pins act as trim_r1 − 4 and no setting of the pins can take the clock there. The calibration procedure never chooses such a pair. The slowest permitted pair is trim_r1 = 11 with trim_r2 = 0, which the pins 15 and 0 also give. Over 20 mismatch seeds at slow_cold and 0 °C (``make trim-slowest``, ``results/trim_slowest.txt``, extracted) that pair runs at 0.191 to 0.594 MHz in 19 seeds, above the 0.136 MHz that the sample guard covers. One seed runs in a period-two pattern at about 0.48 MHz that does not settle within 0.2 %, so the accuracy of the pairs with trim_r1 of 8 to 11 and trim_r2 of 0 to 3 is not established at the cold end. The fastest pair (trim_r1 = 0, trim_r2 = 15) gives 4.66 MHz at fast_hot and 70 °C (``make trim-fastest``, ``results/trim_fastest.txt``), below the 5 MHz at which tfc_ctrl is timed and tested. The sensitivity row of 0.8 to 1.5 %/°C holds at code 8. At trim_r1 code 0 the sweep gives 0.789 %/°C, and codes 1 to 15 give 0.814 to 1.290 %/°C.
 
 Resolution
 ----------
@@ -323,12 +331,14 @@ Reference and supply
 
 The swing ΔV is vref/3 while I_tot does not depend on vref, so the count scales nearly as 1/vref, and a change of vref between calibration and use reads directly as temperature. The model gives −0.078 to −0.075 °C for each mV of vref at 37 °C over the four corners, so vref must hold within about 1.3 mV over the life of a calibration to keep this error within 0.1 °C. Its drift over 30 to 45 °C enters in the same ratio, but only the part that is not linear in temperature survives the fit.
 
-The supply enters through the comparator's delays and the output resistance of the mirrors. The model gives, for each volt of vdd at 37 °C, −0.038 °C at tt, 3.68 °C at slow_cold, 3.49 °C at slow_cold_high and −1.15 °C at fast_hot (``make temperature-sweep``, ``results/temperature_sweep.txt``). A change of 10 mV between calibration and use therefore reads as up to 0.037 °C at the slow corners. The supply bench gives a period change of 0.010 % from 1.62 to 1.98 V at tt. The supply row is judged at tt only. At the sf corners the comparator's delay moves by 0.64 ns from 1.62 to 1.98 V (``results/crossings.txt``), 0.12 % of the 520 ns period there, about 0.12 °C over the whole supply range. At the slow corners the model's 3.68 °C/V is about 1.3 °C over that range, so vdd must hold within about 27 mV between calibration and use to keep this error within 0.1 °C at every corner.
+The supply enters through the comparator's delays and the output resistance of the mirrors. The model carries the supply terms of its blocks as curves over temperature, from block simulations at the corner's vdd and at the other end of the range at every temperature it simulates. From 1.62 to 1.98 V at 37 °C it gives a clock change of −0.018 % at tt, +0.226 % at slow_cold and slow_cold_high and −0.180 % at fast_hot. At slow_cold it predicts +0.251, +0.234, +0.215 and +0.197 % at 30, 35, 40 and 45 °C, where the recorded transistor sweeps at 1.62 and 1.98 V give +0.245, +0.230, +0.215 and +0.194 % (``signoff sim signoff/tfc.toml model`` at each corner and ``python -m model.supply`` against ``results/temperature_sweep.txt``, model, before the wiring estimates between cells). The steepest slope is 0.71 °C per volt (0.71 m°C per mV) at slow_cold near 1.62 V, so vdd must hold within about 140 mV between calibration and use to keep this error within 0.1 °C, and over the whole supply range the error is at most 0.23 °C. The supply bench gives a period change of 0.009 % from 1.62 to 1.98 V at tt, and the supply row is judged at tt only. At the sf corners the comparator's delay moves by 0.64 ns from 1.62 to 1.98 V (``results/crossings.txt``), 0.12 % of the 520 ns period there.
+
+The count of a window is N_ref f_osc/f_ref, so the reading moves by −0.98 to −0.99 °C for each % of clk_ref. The same clock must serve calibration and use, and its drift between them must stay within 100 ppm for 0.1 °C. The reading moves by −0.075 to −0.078 °C per mV of vref. The macro is simulated with vref from 1.17 to 1.23 V, and calibration removes its absolute value. Between calibration and use vref must hold within 1.3 mV for 0.1 °C, and its noise averaged over a 5 ms window must stay below about 0.27 mV rms, so that it adds at most 10 % to the noise of a reading.
 
 Noise
 -----
 
-The model estimates the noise of one 5 ms reading from .noise spectra of the core, the mirror and the comparator at each corner's operating point, the PNP flicker and the thermal noise of the poly resistors included, averaged over the window. The estimate at tt is 0.046 °C rms, and 0.044 to 0.047 °C rms over the four corners (``make temperature-sweep``, ``results/temperature_sweep.txt``). Most of it is low-frequency noise of the core and its mirror. The model bench's report of that run split out the PNP flicker as 0.026 to 0.028 °C rms and the comparator as about 0.0005 °C rms. That report stays in the run folder and is not recorded. This is an estimate from small-signal spectra. No transient noise run has been made.
+The model estimates the noise of one 5 ms reading from .noise spectra of the core, the mirror and the comparator at each corner's operating point, the PNP flicker and the thermal noise of the poly resistors included, integrated from 0.1 Hz up, so drift slower than 10 s is not included. One reading carries 0.045 to 0.046 °C rms at 37 °C over the four corners, beside a count step of 0.0078 to 0.0132 °C. Most of it is low-frequency noise of the core and its mirror. The comparator's share, with each decision error also setting the height of the next ramp, is about 0.001 °C rms. Because the noise is 1/f, averaging helps slowly: a calibration point averaged over 1, 16, 100 and 200 conversions carries 0.046, 0.032, 0.023 and 0.018 °C rms at tt. These are estimates from small-signal spectra (``signoff sim signoff/tfc.toml model`` at each corner, ``make model-seeds``). No transient noise run has been made.
 
 What was not run
 ----------------

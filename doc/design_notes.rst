@@ -144,7 +144,7 @@ With the flow's hold margin at 0.1 ns the routed design kept only 0.099 ns of ho
 Operating point of the co-simulated system
 ------------------------------------------
 
-The outputs of d_cosim start at zero, so the system deck first found pd low at its operating point. A running oscillator has no DC solution, clk_out settled at the input bridge's threshold, and the analog and event-driven solutions alternated until the run stopped. The deck now holds pd high for the operating point with an initial condition. The first clk_ref edge, with rst_n low, resets tfc_ctrl, whose own pd is high again 3 ns into the run, about 3 µs before start.
+The outputs of d_cosim start at zero, so the system deck first found pd low at its operating point. A running oscillator has no DC solution, clk_out settled at the input bridge's threshold, and the analog and event-driven solutions alternated until the run stopped. The deck then held pd high for the operating point with an initial condition, which let pd dip for 3 ns at the start of the run. The logic now leaves as pd_n through a bridge whose initial zero means pd high ("pd at the start of the system deck" below).
 
 Reset edge in the co-simulation
 -------------------------------
@@ -156,7 +156,180 @@ Missing logic image in the system deck
 
 ngspice waits without end, with no error, when the .vvp that d_cosim names does not exist. The system deck compiles tfc_ctrl with iverilog in its own run folder and quits with an error when the compile fails, so a bad source path fails the run in a few seconds.
 
+Trim pairs that stop the clock
+------------------------------
+
+The slowest trim pins, trim_r1 = 15 with trim_r2 = 0, take (R1 + R2)/R1 down to about 16. At slow_cold and 0 °C that is barely above V_BE/V_PTAT, so I_tot is a small difference of two large terms and OTA1's offset, multiplied by (R1 + R2)/R1, decides whether the clock runs. Mismatch seeds of that pair gave a clock of 0.022 MHz and a repeating three-period pattern (design review, case R24), although the nominal circuit ran at 0.163 MHz. The frequency at 0 °C scales as (K V_PTAT − V_BE)/R2. Fitting the nominal record of that pair against code 8 puts V_BE/V_PTAT near 15.3, so a pair with K of about 17.4 keeps 2.1 V_PTAT of headroom, against the 0.9 V_PTAT that a 3σ offset of OTA1 (0.86 mV σ) takes at that K.
+
+The trim decoder in tfc_core now clears bit 2 of trim_r1 whenever trim_r1 is 12 or more and trim_r2 is 3 or less (a three-input NAND and a two-input NAND ahead of the R1 tap mux), so those 48 pin settings act as trim_r1 − 4. The slowest decoded pair is trim_r1 = 11 with trim_r2 = 0 (K about 17.4). The nominal circuit runs there at 0.355 MHz at slow_cold and 0 °C (``signoff sim`` of that pair before the decoder changed, one run). ``make trim-slowest`` drives the pins 15 and 0 over 20 mismatch seeds, so it checks the decoder and the slowest pair at once. Over the 20 seeds (``results/trim_slowest.txt``) 19 settle within 0.2 % at 0.191 to 0.594 MHz, so the clock stays above the 0.136 MHz that the 24-cycle guard covers and the guard stays at 24 cycles. Seed 17 does not settle. It runs in a stable period-two pattern of 2.113 and 2.027 µs (0.48 MHz), 2.1 % either side of its mean, and an earlier run of the same seed on a netlist that mixed old and new cells alternated 1.97 and 2.17 µs with a 3 ns double edge on clk_out at every other decision. The same deck run by plain ngspice, without the compatibility mode that signoff sets, settles at 3.067 µs with no double edge, so the seed sits on a boundary between two modes of the loop that the simulator's settings decide. The cause is not found. The decoder is the first recorded attempt. A tighter limit on the pairs, which keeps (R1 + R2)/R1 further from V_BE/V_PTAT at 0 °C, is the next, and the miss stays listed in ``signoff/pending``.
+
+Surge on a wake after a run at slow_cold_high
+---------------------------------------------
+
+The wake plots (``make wake-plots``, with the wiring estimates between cells) show one kick in every wake at the four corners and 0, 37 and 70 °C. The wake that follows a run and 10 µs of power-down at slow_cold_high and 0 °C is the roughest. In power-down after a run Q1's emitter falls to about −0.47 V and Q2's to −0.25 V. When pd falls I_tot surges to about 45 µA for 0.8 µs while the emitters recharge, OTA1 then drives gate_p above its operating level, and I_tot stays near zero for about 1.5 µs before the core recovers by itself, without a second kick. The clock runs again about 2.6 µs after the wake, and the wakeup bench gives the settled figure. The signed-off tree at commit 6e4b07f, run the same way, shows the same sequence, so it is not caused by the wiring estimates. The wake-up row is met there, but the dip to zero current is the start of the hazard that case R17 describes, and it is left for the core's next revision, which takes up wake-up time.
+
+Time step of the clock benches
+------------------------------
+
+The oscillator bench was run at tt and slow_cold with its maximum step at 2, 5, 10 and 20 ns (``signoff sim signoff/tfc.toml oscillator --corner tt,slow_cold --samples 0 --at tmax=2n,5n,10n,20n``, with the step taken from a parameter for the study):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - tt frequency
+     - tt spread of the last 10 periods
+     - slow_cold frequency
+     - slow_cold spread
+     - Time points at tt
+   * - 2 ns
+     - 1.9134 MHz
+     - 0.002 %
+     - 1.4891 MHz
+     - 0.010 %
+     - 19,199
+   * - 5 ns
+     - 1.9142 MHz (+0.042 %)
+     - 0.029 %
+     - 1.4896 MHz (+0.034 %)
+     - 0.029 %
+     - 10,478
+   * - 10 ns
+     - 1.9141 MHz (+0.037 %)
+     - 0.027 %
+     - 1.4896 MHz (+0.034 %)
+     - 0.029 %
+     - 8,129
+   * - 20 ns
+     - no settled clock
+     - 5.5 %
+     - no settled clock
+     - 5.1 %
+     - 5,628
+
+A 5 ns step already moves the frequency by 0.04 % and widens the spread of the last periods fifteenfold, so every clock bench keeps its 2 ns step. The step is also not where the time goes. Halving the time points cut the run time by only 7 % (567 s at 2 ns, 525 s at 5 ns at tt, on a loaded machine), because the switching edges set most of the steps and the device evaluation of each step dominates: a profile of 6 µs at tt spent 24 of 32 s of analysis in loading the matrix, with 3.8 Newton iterations a point.
+
+The records were shortened instead, each to what its measure needs. The oscillator, sensitivity and supply records run 20 µs instead of 30 µs. Each wakes at 1 µs. The slowest wake of the locked corners is 7.4 µs, at slow_cold and 0 °C (wakeup bench), and the wakes at 37 °C are faster, so the last ten periods (at most 6.7 µs at 1.49 MHz) start after the clock has settled, and the settled-clock check fails the figure if they do not. The oscillator at tt gives 1.91344 MHz from 20 µs against 1.9134 MHz from 30 µs, the supply bench 0.0091 % against 0.0090 %, and the wakeup bench 3.49 µs at tt and 7.38 µs at slow_cold against 4.01 and 7.33 µs (``signoff sim`` of each bench at tt and slow_cold, before the wiring estimates between cells went in). The settle time moves in whole periods. At tt the period that starts 3.5 µs after the wake lies 0.2 % from the settled period, at the edge of the band, so the figure steps by one period (0.52 µs) with small changes. The record holds no slower tail, since every period from 6 µs to the end of the 25 µs window lies within 0.01 % of the settled period at tt and slow_cold. The wake-up record keeps two wakes with a 25 µs window each and 10 µs of power-down between them (62 µs instead of 80 µs). A window holds at least 22 periods at 0.91 MHz, enough for the 16 periods that the settle measure requires after a wake of up to 9 µs. The start-up record ends 30 µs after the supply ramp instead of 50 µs, and the comparator records run 10 µs instead of 12 µs, which leaves 4 µs of decisions after the start-up decisions are left out.
+
 Sign-off run time
 -----------------
 
-On the 8-core machine of 2026-12-23, ``signoff run signoff/tfc.toml`` at commit 28f2c30 took 3779 s for its rows, without the model rows, which gave no value there because build/venv was not on the path. The longest single runs were the system bench (about 1200 s a corner), the start-up bench (about 1100 s) and the wakeup bench (about 850 s), each one ngspice thread, with eight running at once for most of the run. The comparator bench alone at tt took 410 s, and the comparator before its resize took 690 s on the same bench while other runs shared the machine, so the resize is not what made the run long. The cause of the difference from the earlier whole runs of ``.ci/run`` (1183 and 1613 s) has not been found. ``.ci/run`` now runs the four configurations side by side. The three cell configurations, run that way at commit d72fe90, passed in under 5 minutes together. A whole ``.ci/run`` on this machine has not been timed since, and the 3779 s alone exceed its 30-minute aim.
+The longest single runs of ``signoff run signoff/tfc.toml`` set the wall time, because eight of them run at once and the last to start finishes last. The table gives the wall time of each bench's runs, before and after the records were shortened. The earlier figures come from the sign-off run at commit 28f2c30 (3779 s for the macro without its model rows, eight runs at once). The later ones come from the clean-clone ``.ci/run`` at commit 426a588 (``benches/run_times.py``, which ``.ci/run`` now prints), in which the four configurations ran side by side and, for its last 30 minutes, four runs of ``make trim-slowest`` shared the machine, so its wall times are inflated. Neither run was made on a quiet machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Record before
+     - Record after
+     - Longest run before
+     - Longest run after (runs)
+   * - startup
+     - 150 µs
+     - 130 µs
+     - about 1100 s
+     - 1244 s (4)
+   * - wakeup
+     - 80 µs
+     - 62 µs
+     - about 850 s
+     - 789 s (4)
+   * - sensitivity
+     - 3 × 30 µs
+     - 3 × 20 µs
+     - not recorded
+     - 771 s (4)
+   * - comparator
+     - 3 × 12 µs
+     - 3 × 10 µs
+     - 410 s at tt
+     - 692 s (4)
+   * - system
+     - 98.5 µs
+     - 29.6 µs
+     - about 1200 s
+     - 616 s (6)
+   * - oscillator
+     - 30 µs
+     - 20 µs
+     - not recorded
+     - 283 s (14)
+   * - model
+     - 
+     - 
+     - not recorded
+     - 437 s (24)
+
+The system deck alone fell from 79,354 to 27,277 time points at tt (1651 s to 569 s, side by side with other runs on a loaded machine). The whole clean-clone ``.ci/run`` at 426a588 took 4032 s on this 8-core machine under the load described above, against the 25-minute aim. The wall times of its macro runs add up to about 360 minutes, against the 167 CPU minutes that the review of the signed-off macro gives for its whole clean-clone run, so the runs were slowed by sharing the cores and the aim could not be judged from it. A timing of ``.ci/run`` on a quiet machine has not been made since the records were shortened.
+
+Wiring between the drawn cells
+------------------------------
+
+Once tfc_mirror, tfc_timing and tfc_comp were simulated from their extraction, their schematics lost the estimated wire loads, and no netlist carried the routes between the cells. vcap, charge, discharge, phase, phaseb, itot, icomp, vth and the power-down lines had no load in tfc_top, and tfc_timing's own configuration loaded vcap with the schematic comparator. With tfc_comp extracted in that configuration, vcap_load gave 35.6, 33.9, 33.2 and 36.4 fF at tt, slow_cold, slow_cold_high and fast_hot, and about 4.4 fF for a 51 µm route to the comparator would have taken tt to 40.0 fF and fast_hot to 40.8 fF, past the 40 fF row.
+
+tfc_top now carries an estimated load on every net between cells, sized for a floorplan in which the three drawn cells stand in one row with their facing pins lined up. The floorplan and each length are given in the netlist. The layout script brings every port of a drawn cell out on a metal 2 track to the ring's edge, on the side that faces the cell it joins, so the route lengths follow from the pin positions. vcap crosses the 5 µm gap from tfc_timing to tfc_comp with 0.48 fF. tfc_timing's configuration lists tfc_comp and tfc_mirror with their layouts, and its bench carries the same route load.
+
+In tfc_timing the three switches on vcap now sit in one row directly under the capacitor's centre, so the vcap spine no longer crosses the latch row, and vcap runs on the track between src and snk, which follow it during charge and discharge. The bottom plate is cut away under the metal 4 patch that joins the top plates, and the via3 clusters sit at the kit's minimum inset. The extraction gives 7.4 fF on vcap inside the cell against 7.3 fF before, but 1.5 fF of that is the pin's track to the ring's edge, which was part of the route before. Without it the cell's own wiring on vcap is 5.9 fF, and most of that is the metal 4 that joins the four top plates. ``signoff run signoff/tfc_timing.toml`` gives vcap_load of 35.1, 33.7, 33.1 and 35.6 fF at the four corners with the route included. With the route loads and the reworked layout together, ``signoff sim signoff/tfc.toml oscillator --samples 0`` gives 1.893 MHz at tt and 2.481 MHz at fast_hot, against 1.913 and 2.511 MHz before.
+
+Layout rework
+-------------
+
+The first layout script placed one metal 3 spine for each net by searching for free room near the net's stubs, and every band took its height from its tallest device of either polarity. In the mirror the 2 µm rail devices shared a 16 µm band with the self-cascode tops, which cost about 19 % of the cell. The comparator's n-well was bridged to the gain stage's well over part of the load row only, so the matched loads saw different well edges. msink stood at one end of its three copies. tfc_timing carried a metal 2 stub labelled pdb that joined nothing.
+
+Each cell now gives the x of every spine and the side of every pin, and the script refuses a net that spans two channels without a spine or two spines that crowd. The mirror's cascodes share the band of the tall tops, where the width is free, and the rails have a short band of their own. Implants are drawn to the height of each polarity's own devices. In the comparator the gain stage's band holds nmos devices only, so the load row's well has one straight edge over every matched device, and the sense inverter moved to the buffer band. msink is two 0.5/2 µm halves at both ends of six copies, with the decide clamp in the middle, so both groups share one centroid at the same ratio of 3. tfc_timing has no pdb port.
+
+The areas are 1917.9 µm² for tfc_mirror (2372.1 before), 2216.2 µm² for tfc_timing (2358.9) and 1225.8 µm² for tfc_comp (1294.2). The split of msink doubled the devices on sink_gate and spread those on decide, whose wiring rose from 7.2 to 9.7 fF, so comp_delay at tt rose from 10.2 to 11.4 ns on the cell's own bench, which now also carries the routes of tfc_top. The comparator bench of the macro gives 11.4 ns at tt against 10.3 ns before. Plots of decide, sink_gate, the preamplifier outputs and the phase lines through the decisions of the cell's own bench at tt show clean rail-to-rail edges on decide and a step of about 0.2 V on sink_gate at each falling edge of decide, coupled through the six pull-down units, which settles well before the next decision.
+
+Mirror rows after the rework
+----------------------------
+
+The first reworked mirror put the row of 1/4 µm self-cascode bottoms below the row of 16/0.5 µm tops, and the pmos rails above the tops. The upper end of the tall row was then more than 15 µm from any substrate tap, and Magic reported LU.2 at (15.4, 24.6). The tall row is now the lowest band, with the row of bottoms above it, so a substrate tap strip lies along each of its long sides.
+
+Window of the system bench taken from the counter
+-------------------------------------------------
+
+The system bench first exported the counter's own synchronised enable as the window and counted the clk_out edges between its rise and fall, so a window of the wrong length or place, or a late ready, still gave a count error of 0. The conversion measure now takes the window from the clk_ref edges alone. It opens blank_cycles + 1 edges after the edge at which pd falls and closes window_cycles edges later, the count is sampled guard − 2 edges after the close and ready rises guard edges after it. The logic's enable (window_enable, before its synchroniser) and ready must follow their clk_ref edge within 5 ns, and the count must equal the clk_out edges that the synchroniser admits, those whose edge two earlier lies inside the window. In a copy of the deck with an ideal 1.9 MHz clock in place of the macro and the planted one-cycle-short window, the count was 23 against 23 admitted edges of a 12.25 µs window, so the count alone could not show the fault. The measure fails that run because the enable fell at 23.252 µs, one clk_ref cycle before the edge at 23.501 µs. The same copy without the fault passes with 23 counts and an error of 0.
+
+Sample guard in the testbench's reference model
+-----------------------------------------------
+
+The reference model of the logic testbench took its sample time from its own copy of the guard, so a guard too short for the slowest clock was predicted rather than flagged. The model now also requires three clk_osc edges between the window's close and the sample for every steady clock of at least 0.1364 MHz, the slowest clock that the datasheet's guard is sized for, whatever the guard is. With the guard at 16 cycles in the design and the testbench (``tests/faults/guard_sixteen_cycles.patch``) ``python3 tests/logic/logic_bench.py`` on a patched copy reports 80 failures over 1298 checks. With the guard at 24 it reports 0 failures over 1295 checks, 1097 of them with the three-edge requirement.
+
+pd at the start of the system deck
+----------------------------------
+
+The outputs of d_cosim start at zero, so the system deck held pd high for its operating point with an initial condition, and pd dipped for about 3 ns before the first clk_ref edge reset the logic. The macro saw a short wake pulse before its reset. The logic now leaves the co-simulation as pd_n, whose output bridge maps zero and unknown to vdd, so pd is high from the operating point until tfc_ctrl releases it, and the initial condition is gone. The conversion measure fails when pd starts low or dips by more than 10 % before the clk_ref edge that releases it. At tt and 0 °C pd stayed at 1.8 V until that edge at 0.75 µs.
+
+Clock crossings in the flow constraints
+---------------------------------------
+
+The flow's constraints cut every crossing between clk_ref and clk_osc with an asynchronous clock group, which also left the skew of the Gray bus unbounded, and their comment still gave a guard of 16 cycles. The crossings into clk_osc (window_enable and osc_run) are now false paths, and gray_code to gray_meta has a maximum delay of one clk_osc period (200 ns) without clock latency, with its hold check cut. After routing the bus arrives in at most 0.88 ns at the slow corner.
+
+Run time of the system deck
+---------------------------
+
+The system deck spent 45 of its 98.5 µs in blanking and guard at a 1 MHz clk_ref. It now runs clk_ref at 4 MHz with blank_cycles 40 and window_cycles 50, which keeps 10 µs of blanking, puts the sample 5.5 µs after the window, five periods of the 0.914 MHz that slow_cold gives at 0 °C, and leaves 12 edges in the 12.5 µs window at slow_cold and 0 °C and 32 at tt and 70 °C. fast_hot, about 42 edges, has not been run with this deck. The record is 29.6 µs. Run side by side on the shared 8-core machine with a load average near 10, ``signoff sim signoff/tfc.toml system --corner tt --at temp=37`` took 1651 s with the old deck (79,354 time points) and 569 s with the new one (27,277 points). The flow times clk_ref at 4 MHz as well, so the logic as simulated is also the logic as timed.
+
+Supply terms of the model fitted at one temperature
+---------------------------------------------------
+
+The model took its per-volt terms from supply points at the corner's own temperature and applied them at every temperature. Fitted at 0 °C at slow_cold, they predicted a period change of −1.31 % from 1.62 to 1.98 V at 37 °C, where the recorded transistor clocks of slow_cold and slow_cold_high differ by +0.23 % at 35 °C. At slow_cold the core's supply terms change little with temperature (OTA1's input moves 14.4, 13.2 and 14.6 µV/V at 0, 37 and 70 °C), while the oscillator's terms move with it. From 1.62 to 1.98 V the loop delay at V_H falls by 2.90, 2.63 and 2.35 ns at 30, 37 and 45 °C, and the discharge current falls by 2.7 % of I_tot. Which terms moved most between 0 and 37 °C was not separated, because no nominal run at 0 °C has been made since the change.
+
+The core and ramp benches of a nominal run now take every temperature at 1.62 and 1.98 V as well as at the corner's supply, and each per-volt term is a temperature curve: a quadratic of temperature for the core and a curve through the ramp temperatures for the oscillator. The model of slow_cold then predicts +0.251, +0.234, +0.215 and +0.197 % at 30, 35, 40 and 45 °C, against +0.245, +0.230, +0.215 and +0.194 % from the recorded transistor sweeps (``signoff sim signoff/tfc.toml model --corner slow_cold,slow_cold_high,fast_hot --samples 0``, compared with ``results/temperature_sweep.txt`` by ``python -m model.supply``). The model of slow_cold_high gives the same figures.
+
+Core temperature sweep under the kit's start-up file
+----------------------------------------------------
+
+To make the added supply points cheap, the core's operating points were first taken in one DC sweep of temperature for each supply, each step starting from the last. Run by hand the sweep took 13 s for 71 temperatures at tt. Under signoff, whose start-up file sets ngbehavior to hsa, every step of the same sweep went through dynamic gmin stepping, and one sweep took 193 s. The DC sweep also lost its saved device currents after a reset. The core stays a loop of operating points, and a new supply alters the two sources on vdd in place rather than resetting the circuit.
+
+Calibration noise frozen by the fit
+-----------------------------------
+
+The noise of one 5 ms count is mostly flicker of the PNP array and the mirrors, multiplied by the gain from V_PTAT to I_tot, so it averages down slowly. A fit at 32 and 42 °C freezes the error of each calibration count into the part, multiplied by about 1.33 at 45 °C, 5.3 at 0 °C and 4.7 at 70 °C, and with single counts this alone came to about 0.18 °C at 3σ at 45 °C against the 0.2 °C stretch. The calibration procedure now averages 100 consecutive conversions at each point. The model takes the variance of that mean from the core's .noise spectrum through the transfer of 100 windows of 5 ms, 5.045 ms apart, from 0.1 Hz up, and the comparator's share as 1/100 of one count's. At tt this gives 0.0457, 0.0323, 0.0226 and 0.0183 °C rms for 1, 16, 100 and 200 conversions. model.inaccuracy_c is the worst over 30 to 45 °C of each seed's systematic error plus three times the frozen error.
+
+Noise slower than 0.1 Hz is left out of these figures as drift, so the averaging longer than about 1 s that 1/f noise would call for is not modelled and is not prescribed.
+
+Counts at one window phase and the comparator's jitter
+------------------------------------------------------
+
+The model took every count with its window opening just after a clock edge, so the truncation of both calibration counts and of the reading had the same bias, which the fit largely removed. Each count now opens at its own phase, drawn from a generator seeded by the sample, and the worst reading error then includes nearly one count. The comparator's jitter was taken as the decision's own time error, but a late decision at V_H also raises the peak, which the falling ramp needs as long again to undo, so each decision error moves every later edge by ΔV (1/S_ch + 1/S_dis). At tt the comparator's share of one count is now 0.0010 °C rms. ΔV_BE comes from the core's own operating points, so a mismatch sample carries its own pair and mirror. A lone 1:8 pair of the kit's units stays as a reference. Over 20 seeds the core departs from it by at most 1.1 mV. The first version refused a core that departed by more than 2 mV, and signoff then took the planted Q2 fault (a 1:7 pair, 3.99 mV away) as a run that gave no value rather than a failed row, so the fault was not caught (clean-clone ``.ci/run`` at 426a588). Beyond 2 mV the departure is no mismatch of a 1:8 pair, so the model now keeps the pair's own law there and says so on its error output. Under the planted fault the model's period is then 528.0 ns against 613.3 ns on transistors at tt, a period error of 13.9 % (``signoff sim signoff/tfc.toml model --corner tt --samples 0`` on a patched copy).

@@ -182,3 +182,78 @@ The start-up change of R17 was reviewed apart from its design, against the speci
      - minor
      - The run detector is fed through a PMOS whose gate is on pbias, so it cannot rise before the OTA bias is up.
      - wakeup at the four corners and the probe plots
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was reviewed by reading its netlists, benches, layout script, model, logic and documents, by a clean-clone run of ``.ci/run``, and by runs outside the locked set (cold wakes at nominal supply, a second set of mismatch seeds, the extreme trim codes under mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The system bench counted clk_out edges inside the counter's own synchronised enable, so a window of the wrong length or place passed. With an ideal clock and the planted one-cycle-short window, count and window edges were both 95.
+     - serious
+     - The measure takes the window from the clk_ref edges (blank_cycles + 1 edges after pd falls, window_cycles long), fails when the logic's enable or ready is more than 5 ns from its clk_ref edge or pd leaves its timing, and counts the edges that the synchroniser admits (edge k when edge k − 2 lies inside).
+     - system at every corner, and the tests of ``benches/measure.py`` with a one-cycle-short and a one-cycle-late window, which fail
+   * - R23
+     - The logic testbench's reference model took the sample time from the guard, so a guard of 12 cycles in the design and testbench gave 0 failures over 1285 checks while 52 conversions lost an edge.
+     - serious
+     - The model requires three clk_osc edges from the window's close to the sample for every steady clock of at least 0.1364 MHz, independently of the guard. The guard stays at 24 cycles.
+     - logic (row logic_bench), and the planted fault ``tests/faults/guard_sixteen_cycles.patch`` (80 failures over 1298 checks)
+   * - R24
+     - trim_r1 = 15 with trim_r2 = 0 at slow_cold and 0 °C stops the clock or limit-cycles under mismatch, because (R1 + R2)/R1 falls to about 16 and OTA1's offset decides whether I_tot exists.
+     - serious
+     - The trim decoder clears bit 2 of trim_r1 when trim_r1 is 12 or more and trim_r2 is 3 or less, so the slowest decoded pair is 11 and 0 with (R1 + R2)/R1 about 17.4. The calibration procedure chooses only the 208 pairs outside that corner.
+     - ``make trim-slowest``, the pins 15 and 0 over 20 seeds at slow_cold and 0 °C, recorded in ``results/trim_slowest.txt`` (19 seeds settle at 0.191 to 0.594 MHz, seed 17 does not settle and stays listed in ``signoff/pending``)
+   * - R25
+     - The model's per-volt terms are fitted at the corner's own temperature and applied at every temperature. Fitted at 0 °C at slow_cold they predict −1.31 % from 1.62 to 1.98 V at 37 °C, where the recorded transistor sweeps give +0.23 % at 35 °C, so the datasheet's vdd regulation rests on the wrong figure.
+     - serious
+     - A nominal model run takes its core and ramp blocks at 1.62 and 1.98 V at every temperature, and every per-volt term is a temperature curve. The model of slow_cold now gives +0.234 % at 35 °C against +0.230 % on transistors.
+     - model at every corner (figures supply_change_pct and vdd_c_per_v), and ``make temperature-sweep``, which compares the model of slow_cold and slow_cold_high with the transistor clocks of both corners
+   * - R26
+     - The fit freezes the noise of each calibration count into the part, about 0.18 °C at 3σ at 45 °C for single 5 ms counts, which the inaccuracy leaves out.
+     - serious
+     - Each calibration point averages 100 conversions. The model takes the noise of that mean from the .noise spectrum of the seed's own core, and inaccuracy_c adds three times the frozen error to the systematic error. The frozen error at 0 and 70 °C is printed apart (calibration_0c_c, calibration_70c_c) and judged by no row.
+     - model (rows inaccuracy and inaccuracy_stretch) and its tests of the frozen error and of the mean of many windows
+   * - R27
+     - The wiring between the drawn cells is in no netlist. tfc_top carries no load on vcap, charge, discharge, phase, phaseb, itot, icomp, vth or the power-down lines, and tfc_timing's own row loads vcap with the schematic comparator. With tfc_comp extracted there and about 4.4 fF of route, vcap_load reaches 40.0 fF at tt and 40.8 fF at fast_hot.
+     - serious
+     - Estimated loads on every net between cells in tfc_top, from a stated floorplan and the pins that the layout script draws on the ring edges. tfc_timing's configuration lists tfc_comp and tfc_mirror with their layouts and carries the vcap route. vcap's switches sit under the capacitor's centre (design notes, "Wiring between the drawn cells").
+     - vcap_load at the four corners, and every macro bench
+   * - R28
+     - The system deck held pd high only for the operating point, and the logic's output started at zero, so pd dipped for about 3 ns before reset.
+     - minor
+     - The logic leaves as pd_n through a bridge that maps zero and unknown to pd high, and the initial condition is gone.
+     - system at every corner, whose measure fails when pd dips before its release
+   * - R29
+     - The flow cut every crossing with an asynchronous clock group, so the Gray bus's skew was unbounded, and a comment gave 16 guard cycles.
+     - minor
+     - False paths from clk_ref to clk_osc (window_enable and osc_run), a maximum delay of one clk_osc period on gray_code to gray_meta without clock latency, and the comment made current.
+     - flow (rows setup_slack, hold_slack and routing)
+   * - R30
+     - The datasheet's one-count bound was stated for every clock below 0.136 MHz, but below 0.091 MHz two, and below 0.045 MHz three, admitted edges can fall after the sample.
+     - minor
+     - The datasheet gives the bound with its range, 0.091 MHz and up at 1 MHz clk_ref, scaling with clk_ref.
+     - directed logic testbench cases at 0.1, 0.08 and 0.04 MHz, which print the most admitted edges after the sample (0, 1 and 2 in RTL, where no flop goes metastable)
+   * - R31
+     - The count's quantisation is taken at one window phase, the comparator's jitter is half what it is, ΔV_BE comes from a separate pair, and the model_agreement figures given for three corners were taken at 0 and 70 °C.
+     - minor
+     - Every count opens at its own seeded phase, each decision error moves both ramps, ΔV_BE is the core's own (a lone 1:8 pair stays as a check), and model_agreement is taken at 37 °C at every corner.
+     - model at every corner (row model_agreement) and over 20 seeds at tt, and the planted fault of a Q2 unit with its emitter on vss
+   * - R32
+     - The layout wastes area and leaves two small systematic offsets: mirror bands as tall as their tallest device of either type, the comparator's well bridged over part of its load row, msink off the centroid of its copies, a floating pdb stub in tfc_timing, unnamed rule constants and a netlist-driven spine search.
+     - minor
+     - Spines and pins given per cell, short and tall rows apart in the mirror, an nmos-only gain band under the loads, msink in two halves about six copies, no pdb port on tfc_timing, the rules named (design notes, "Layout rework").
+     - drc and lvs of the three cell configurations, comp_delay, vcap_load and mirror_ratio, and the planted fault of tfc_mirror
+   * - R33
+     - Twenty further seeds at tt give σ(f) of 5.7 % against the 5 % budget, with OTA1's offset and the M1/M2 mirror sharing it.
+     - minor
+     - Not taken yet. M1 and M2 are sized by Pelgrom with the next change to the core.
+     - ``make mismatch`` after that change

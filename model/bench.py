@@ -26,6 +26,19 @@ CORE_COLUMNS = ("temp", "vdd", "vbe1", "delta_vbe", "offset1", "vr1", "vr2", "of
 MAX_OFFSET = 0.02
 MAX_KICK = 1e-9
 
+# the core's own delta V_BE may depart this far from a lone 1:8 pair of the kit's units. Twenty
+# mismatch seeds at tt put it up to 1.1 mV away, mostly through M1 and M2, whose current ratio
+# enters as V_T ln(ratio). A pair that is not 1:8 moves it by millivolts (7 units in place of 8:
+# 3.6 mV at 37 C), and the model's ln 8 would then describe another circuit.
+MAX_PAIR_DEPARTURE = 2e-3
+PAIR_TEMPS = (0, 10, 20, 30, 37, 40, 50, 60, 70)
+
+# window phases of the counts are drawn from this seed and the sample's own
+PHASE_SEED = 3742
+
+# calibration noise is also reported for these numbers of averaged conversions
+AVERAGING_CHOICES = (1, 16, 100, 200)
+
 # the spectra of flicker noise are integrated from 0.1 Hz, a drift time of 10 s
 NOISE_LOW_HZ = 0.1
 
@@ -44,8 +57,12 @@ class Corner:
         except ValueError as error:
             raise RecordError(f"a corner variable is not a number: {error}") from None
         self.seed = environment.get("SIGNOFF_SEED", "")
-        # a mismatch sample serves only the inaccuracy row, so it skips the supply points, the
-        # noise and the transistor oscillator that the nominal run of each corner makes
+        try:
+            self.phase_seed = int(self.seed) if self.seed else 0
+        except ValueError:
+            raise RecordError(f"SIGNOFF_SEED is not a whole number: {self.seed!r}") from None
+        # a mismatch sample serves only the inaccuracy row, so it skips the supply points and the
+        # transistor oscillator that the nominal run of each corner makes
         self.nominal = self.seed == ""
         if span == "wide":
             self.ramp_temps = [0, 10, 20, 30, 37, 45, 55, 70]
@@ -53,7 +70,9 @@ class Corner:
             self.ramp_temps = [30, 37, 45]
         self.ramp_temps = sorted(set(self.ramp_temps) | {self.temp})
         self.core_temps = sorted({0, 10, 20, 30, 32, 35, 37, 40, 42, 45, 50, 60, 70} | set(self.ramp_temps))
-        self.supplies = [supply for supply in SUPPLY_RANGE if self.nominal and abs(supply - self.vdd) > 1e-6]
+        self.supplies = [self.vdd]
+        if self.nominal:
+            self.supplies += [supply for supply in SUPPLY_RANGE if abs(supply - self.vdd) > 1e-6]
 
 
 # simulation
@@ -118,8 +137,9 @@ def simulate(name, deck, corner, lists=None, variables=None, params=None, extra=
 # core
 
 def core_records(corner):
-    temps = corner.core_temps + [corner.temp] * len(corner.supplies)
-    supplies = [corner.vdd] * len(corner.core_temps) + corner.supplies
+    """Operating points at every temperature of corner.core_temps and every supply."""
+    temps = list(corner.core_temps) * len(corner.supplies)
+    supplies = [supply for supply in corner.supplies for _ in corner.core_temps]
     folder = simulate("core", "model_core.sp", corner, lists={"temperatures": temps, "supplies": supplies})
     path = folder / "core.txt"
     data = read_rows(path, len(CORE_COLUMNS), len(temps))
@@ -135,6 +155,13 @@ def core_records(corner):
     return table
 
 
+def rows_at(table, supply):
+    """The table's rows at one supply, in rising temperature."""
+    chosen = np.nonzero(np.abs(table["vdd"] - supply) < 1e-6)[0]
+    chosen = chosen[np.argsort(table["temp"][chosen])]
+    return {name: values[chosen] for name, values in table.items()}
+
+
 def pair_excess(corner, temps, currents):
     folder = simulate("pair", "model_pair.sp", corner, lists={"temperatures": temps, "currents": currents})
     path = folder / "pair.txt"
@@ -143,42 +170,64 @@ def pair_excess(corner, temps, currents):
     return data[:, 1] - eq.thermal_voltage(temps) * np.log(eq.EMITTER_RATIO)
 
 
-def fit_core(corner, table):
-    at_corner = np.abs(table["vdd"] - corner.vdd) < 1e-6
-    temps = table["temp"][at_corner]
-    rows = {name: values[at_corner] for name, values in table.items()}
+def supply_slopes(corner, table, name):
+    """Change per volt of vdd of one column at each temperature, fitted over the supplies."""
+    columns = np.column_stack([rows_at(table, supply)[name] for supply in corner.supplies])
+    return np.polyfit(np.array(corner.supplies), columns.T, 1)[0]
 
-    excess = pair_excess(corner, temps, rows["i_p"])
+
+def fit_core(corner, table):
+    rows = rows_at(table, corner.vdd)
+    temps = rows["temp"]
+
+    # delta V_BE is the core's own, so a mismatch sample carries its pair and its mirror
+    excess = rows["delta_vbe"] - eq.thermal_voltage(temps) * np.log(eq.EMITTER_RATIO)
+    pair_rows = [index for index, temp in enumerate(temps) if temp in PAIR_TEMPS]
+    pair_temps = temps[pair_rows]
+    departure = excess[pair_rows] - pair_excess(corner, pair_temps, rows["i_p"][pair_rows])
+    # a departure beyond a few sigma of the pair's mismatch is no mismatch of a 1:8 pair, so the
+    # model keeps the pair's own law there and the difference shows against the transistors
+    if np.max(np.abs(departure)) > MAX_PAIR_DEPARTURE:
+        worst = np.argmax(np.abs(departure))
+        print(f"model: the core's delta V_BE departs from a 1:8 pair of the kit's units by "
+              f"{departure[worst] * 1e3:.2f} mV at {pair_temps[worst]:g} C, beyond "
+              f"{MAX_PAIR_DEPARTURE * 1e3:g} mV, so the model takes the pair's law instead", file=sys.stderr)
+        pair_fit = eq.fit_quadratic(pair_temps, excess[pair_rows] - departure)
+    else:
+        pair_fit = eq.fit_quadratic(temps, excess)
+
     copies, *_ = np.linalg.lstsq(np.column_stack([rows["i_p"], -rows["i_c"]]), rows["i_tot"], rcond=None)
     core = eq.Core(vbe=tuple(eq.fit_vbe(temps, rows["vbe1"])),
-                   pair_excess=eq.fit_quadratic(temps, excess),
+                   pair_excess=pair_fit,
                    offset1=eq.fit_quadratic(temps, rows["offset1"]),
                    offset2=eq.fit_quadratic(temps, rows["offset2"]),
                    r1=eq.fit_resistor(temps, rows["vr1"] / rows["i_p"]),
                    r2=eq.fit_resistor(temps, rows["vr2"] / rows["i_c"]),
                    copy_ptat=copies[0], copy_ctat=copies[1], vdd=corner.vdd)
-
-    at_temp = np.abs(table["temp"] - corner.temp) < 1e-6
-    if np.count_nonzero(at_temp) > 1:
-        supply = table["vdd"][at_temp]
-        core.offset1_per_volt = np.polyfit(supply, table["offset1"][at_temp], 1)[0]
-        core.offset2_per_volt = np.polyfit(supply, table["offset2"][at_temp], 1)[0]
-        ratio = table["i_tot"][at_temp] / (core.copy_ptat * table["i_p"][at_temp] - core.copy_ctat * table["i_c"][at_temp])
-        slope, intercept = np.polyfit(supply, ratio, 1)
-        core.supply_gain = slope / (intercept + slope * corner.vdd)
-
     residuals = {
         "vbe_uv": 1e6 * np.max(np.abs(eq.vbe_of(core.vbe, temps) - rows["vbe1"])),
         "i_tot_pct": 100 * np.max(np.abs(core.currents(temps, corner.vdd)[2] / rows["i_tot"] - 1)),
-        "core_pair_uv": 1e6 * np.max(np.abs(rows["delta_vbe"] - core.delta_vbe(temps))),
+        "core_pair_uv": 1e6 * np.max(np.abs(departure)),
+        "excess_uv": 1e6 * np.max(np.abs(eq.quadratic_of(core.pair_excess, temps) - excess)),
     }
+
+    if len(corner.supplies) > 1:
+        for term, column in (("vbe", "vbe1"), ("pair_excess", "delta_vbe"), ("offset1", "offset1"), ("offset2", "offset2")):
+            core.per_volt[term] = eq.fit_quadratic(temps, supply_slopes(corner, table, column))
+        # what the terms above leave of I_tot's change is a gain of the summing node and its copies
+        ratios = np.column_stack([rows_at(table, supply)["i_tot"] / core.currents(temps, supply)[2]
+                                  for supply in corner.supplies])
+        gains = np.polyfit(np.array(corner.supplies), (ratios / ratios[:, :1]).T, 1)[0]
+        core.per_volt["gain"] = eq.fit_quadratic(temps, gains)
+        misses = [core.currents(temps, supply)[2] / rows_at(table, supply)["i_tot"] - 1 for supply in corner.supplies]
+        residuals["i_tot_supply_pct"] = 100 * np.max(np.abs(misses))
     return core, residuals
 
 
 # oscillator
 
 def oscillator_cases(corner, table):
-    cases = [(temp, corner.vdd) for temp in corner.ramp_temps] + [(corner.temp, supply) for supply in corner.supplies]
+    cases = [(temp, supply) for supply in corner.supplies for temp in corner.ramp_temps]
     currents, biases = [], []
     for temp, supply in cases:
         row = np.nonzero((np.abs(table["temp"] - temp) < 1e-6) & (np.abs(table["vdd"] - supply) < 1e-6))[0]
@@ -233,17 +282,23 @@ def fit_oscillator(corner, results):
             "delay_low": result["delay_low"],
         }
 
-    at_corner = [result for result in results if abs(result["vdd"] - corner.vdd) < 1e-6]
-    curves = {name: eq.TemperatureCurve([result["temp"] for result in at_corner],
-                                        [figures_of(result)[name] for result in at_corner])
-              for name in eq.OSCILLATOR_FIGURES}
+    def table_of(supply):
+        chosen = sorted((result for result in results if abs(result["vdd"] - supply) < 1e-6), key=lambda result: result["temp"])
+        if [result["temp"] for result in chosen] != sorted(corner.ramp_temps):
+            raise RecordError(f"the ramp cases at {supply:g} V are not the ramp temperatures")
+        return {name: np.array([figures_of(result)[name] for result in chosen]) for name in eq.OSCILLATOR_FIGURES}
+
+    temps = sorted(corner.ramp_temps)
+    at_corner = table_of(corner.vdd)
+    curves = {name: eq.TemperatureCurve(temps, at_corner[name]) for name in eq.OSCILLATOR_FIGURES}
     oscillator = eq.Oscillator(curves=curves, vdd=corner.vdd)
 
-    at_temp = [result for result in results if abs(result["temp"] - corner.temp) < 1e-6]
-    if len(at_temp) > 1:
-        supply = [result["vdd"] for result in at_temp]
-        oscillator.per_volt = {name: np.polyfit(supply, [figures_of(result)[name] for result in at_temp], 1)[0]
-                               for name in eq.OSCILLATOR_FIGURES}
+    if len(corner.supplies) > 1:
+        tables = [table_of(supply) for supply in corner.supplies]
+        for name in eq.OSCILLATOR_FIGURES:
+            columns = np.column_stack([table[name] for table in tables])
+            slopes = np.polyfit(np.array(corner.supplies), columns.T, 1)[0]
+            oscillator.per_volt[name] = eq.TemperatureCurve(temps, slopes)
     return oscillator
 
 
@@ -297,9 +352,11 @@ def spectrum(path, columns):
 
 
 def noise_estimate(corner, converter, core_table):
-    """Temperature noise of one 5 ms conversion, in °C rms: the core's and mirror's noise on I_osc
-    averaged over the window, and the comparator's jitter summed over its decisions."""
+    """Temperature noise of one 5 ms conversion, and of a calibration point that averages
+    eq.CALIBRATION_COUNTS conversions, in °C rms: the core's and mirror's noise on I_osc averaged
+    over the windows, and the comparator's jitter summed over its decisions."""
     window = eq.window_seconds()
+    spacing = eq.window_seconds(eq.CONVERSION_CYCLES)
     temp = corner.temp
     row = np.nonzero((np.abs(core_table["temp"] - temp) < 1e-6) & (np.abs(core_table["vdd"] - corner.vdd) < 1e-6))[0][0]
 
@@ -313,37 +370,48 @@ def noise_estimate(corner, converter, core_table):
     if not np.all(pnp_flicker > 0):
         raise RecordError(f"{folder}: the pnp array makes no flicker noise")
     high = frequency[-1]
-    relative = np.sqrt(noise.window_average_power(frequency, total, window, NOISE_LOW_HZ, high)) / i_osc
-    relative_pnp = np.sqrt(noise.window_average_power(frequency, pnp_flicker, window, NOISE_LOW_HZ, high)) / i_osc
+
+    def relative(density, count=1):
+        return np.sqrt(noise.averaged_power(frequency, density, window, count, spacing, NOISE_LOW_HZ, high)) / i_osc
 
     cap_side, threshold_side = preamp_nets(corner.netlist)
     folder = simulate("comparator_noise", "model_comparator_noise.sp", corner,
                       variables={"temperature": temp, "cap_side": cap_side, "threshold_side": threshold_side},
                       params={"icomp": core_table["i_comp"][row]})
-    frequency, (output, referred) = spectrum(folder / "comparator_noise.txt", 2)
+    comparator_frequency, (output, referred) = spectrum(folder / "comparator_noise.txt", 2)
     if not (output[0] > 0 and referred[0] > 0):
         raise RecordError(f"{folder}: the comparator's preamplifier shows no noise, so its output was not probed")
     gain = np.sqrt(output[0] / referred[0])
     f_osc = converter.frequency(temp, corner.vdd, corner.vref)
     # noise slower than half a period moves V_H and V_L alike and leaves the period
-    decision_v = np.sqrt(noise.band_power(frequency, output, f_osc / 2, frequency[-1])) / gain
+    decision_v = np.sqrt(noise.band_power(comparator_frequency, output, f_osc / 2, comparator_frequency[-1])) / gain
     _, _, i_tot = converter.core.currents(temp, corner.vdd)
-    slope = (converter.oscillator.figure("charge_ratio", temp, corner.vdd) * i_tot
-             / converter.oscillator.figure("charge_capacitance", temp, corner.vdd))
-    decision_s = decision_v / slope
+
+    def slope(kind):
+        return (converter.oscillator.figure(f"{kind}_ratio", temp, corner.vdd) * i_tot
+                / converter.oscillator.figure(f"{kind}_capacitance", temp, corner.vdd))
+
+    jitter_s = noise.accumulated_jitter(decision_v, slope("charge"), slope("discharge"), f_osc, window)
 
     def counts(scale=1.0, at=temp):
         return converter.frequency(at, corner.vdd, corner.vref, scale) * window
 
     per_degree = counts(at=temp + 0.5) - counts(at=temp - 0.5)
     per_log_current = (counts(1.001) - counts(0.999)) / 0.002
-    core_c = relative * per_log_current / per_degree
-    pnp_c = relative_pnp * per_log_current / per_degree
-    comparator_c = f_osc * noise.accumulated_jitter(decision_s, f_osc, window) / per_degree
+    core_c = relative(total) * per_log_current / per_degree
+    # the comparator's errors are independent from one decision to the next, so the mean of N
+    # conversions has 1/N of one conversion's variance
+    comparator_c = f_osc * jitter_s / per_degree
+
+    def point(count):
+        return np.hypot(relative(total, count) * per_log_current / per_degree, comparator_c / np.sqrt(count))
+
     return {
-        "core_c": core_c, "pnp_c": pnp_c, "comparator_c": comparator_c,
-        "total_c": np.hypot(core_c, comparator_c), "decision_ps": 1e12 * decision_s,
-        "decision_uv": 1e6 * decision_v, "relative_ppm": 1e6 * relative,
+        "core_c": core_c, "pnp_c": relative(pnp_flicker) * per_log_current / per_degree, "comparator_c": comparator_c,
+        "total_c": np.hypot(core_c, comparator_c), "point_c": point(eq.CALIBRATION_COUNTS),
+        "choices": {count: point(count) for count in AVERAGING_CHOICES},
+        "decision_ps": 1e12 * decision_v / slope("charge"), "jitter_ps": 1e12 * jitter_s,
+        "decision_uv": 1e6 * decision_v, "relative_ppm": 1e6 * relative(total),
     }
 
 
@@ -368,37 +436,57 @@ def sweep(converter, corner, temps):
 
 # report
 
-def write_errors(converter, corner, folder):
-    grid, errors = eq.trimmed_curve(converter, corner.vdd, corner.vref)
-    np.savetxt(folder / "trim_errors.txt", np.column_stack([grid, errors]), fmt="%.2f %.6f",
-               header="temp_c error_after_fit_c")
+def write_errors(folder, grid, errors, point_c):
+    np.savetxt(folder / "trim_errors.txt", np.column_stack([grid, errors, 3 * eq.frozen_error(point_c, grid)]),
+               fmt="%.2f %.6f %.6f", header="temp_c error_after_fit_c calibration_3sigma_c")
 
 
 def curve(converter, corner, folder):
+    """The nominal transfer from 0 to 70 C, counts unquantised."""
     temps = np.arange(0, 70.01, 0.5)
     period = converter.period(temps, corner.vdd, corner.vref)
-    counts = eq.count(1 / period)
-    offset, slope = eq.two_point_fit(*eq.count(converter.frequency(np.array(eq.CALIBRATION_C), corner.vdd, corner.vref)))
+    counts = eq.window_seconds() / period
+    offset, slope = eq.two_point_fit(*(eq.window_seconds() * converter.frequency(np.array(eq.CALIBRATION_C), corner.vdd, corner.vref)))
     with open(folder / "curve.txt", "w") as handle:
         handle.write("# temp_c period_ns freq_mhz count error_after_fit_c\n")
         for temp, value, number in zip(temps, period, counts):
-            handle.write(f"{temp:6.1f} {value * 1e9:10.4f} {1e-6 / value:9.5f} {number:7.0f} {offset + slope * number - temp:9.4f}\n")
+            handle.write(f"{temp:6.1f} {value * 1e9:10.4f} {1e-6 / value:9.5f} {number:9.2f} {offset + slope * number - temp:9.4f}\n")
+
+
+def supply_curve(converter, corner, folder):
+    """The clock at both ends of the supply range every 5 C over the ramp temperatures, for the
+    recorded transistor sweeps."""
+    low, high = SUPPLY_RANGE
+    temps = np.arange(5 * np.ceil(corner.ramp_temps[0] / 5), corner.ramp_temps[-1] + 0.01, 5)
+    with open(folder / "supply_curve.txt", "w") as handle:
+        handle.write(f"# model of vdd {corner.vdd:g} V: temp_c freq_mhz_at_{low:g}_v freq_mhz_at_{high:g}_v change_pct\n")
+        for temp in temps:
+            at_low = converter.frequency(temp, low, corner.vref)
+            at_high = converter.frequency(temp, high, corner.vref)
+            handle.write(f"{temp:g} {at_low * 1e-6:.6f} {at_high * 1e-6:.6f} {100 * (at_high / at_low - 1):.4f}\n")
 
 
 def write_report(folder, corner, core, residuals, oscillator, results, figures, extra):
     lines = [f"model of corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {corner.seed or 'none'}, "
-             f"vdd {corner.vdd:g} V, vref {corner.vref:g} V, compared at {corner.temp:g} C"]
+             f"vdd {corner.vdd:g} V, vref {corner.vref:g} V, compared at {corner.temp:g} C, "
+             f"supplies {' '.join(f'{supply:g}' for supply in corner.supplies)} V"]
     v_gap, v_ref, eta = core.vbe
     lines.append(f"core: V_BE fit v_gap {v_gap:.6f} V, {v_ref:.6f} V at 37 C, eta {eta:.4f}, largest miss {residuals['vbe_uv']:.2f} uV")
-    lines.append(f"core: pair excess over V_T ln 8 {core.pair_excess[0] * 1e6:.2f} uV at 37 C, "
-                 f"{core.pair_excess[1] * 1e6:.3f} uV/C; the core's own delta V_BE differs from the model's by up to "
-                 f"{residuals['core_pair_uv']:.2f} uV")
-    lines.append(f"core: OTA1 {core.offset1[0] * 1e6:.2f} uV, {core.offset1[1] * 1e6:.3f} uV/C, {core.offset1_per_volt * 1e6:.2f} uV/V; "
-                 f"OTA2 {core.offset2[0] * 1e6:.2f} uV, {core.offset2[1] * 1e6:.3f} uV/C, {core.offset2_per_volt * 1e6:.2f} uV/V")
+    lines.append(f"core: its own delta V_BE exceeds V_T ln 8 by {core.pair_excess[0] * 1e6:.2f} uV at 37 C, "
+                 f"{core.pair_excess[1] * 1e6:.3f} uV/C, fit missed by up to {residuals['excess_uv']:.2f} uV; "
+                 f"it lies up to {residuals['core_pair_uv']:.2f} uV from a lone 1:8 pair of the kit's units")
+    lines.append(f"core: OTA1 {core.offset1[0] * 1e6:.2f} uV, {core.offset1[1] * 1e6:.3f} uV/C; "
+                 f"OTA2 {core.offset2[0] * 1e6:.2f} uV, {core.offset2[1] * 1e6:.3f} uV/C")
     lines.append(f"core: R1 {core.r1[0]:.2f} ohm tc1 {core.r1[1] * 1e6:.1f} ppm/C tc2 {core.r1[2] * 1e6:.3f} ppm/C2, "
                  f"R2 {core.r2[0]:.1f} ohm tc1 {core.r2[1] * 1e6:.1f} ppm/C tc2 {core.r2[2] * 1e6:.3f} ppm/C2")
-    lines.append(f"core: copies of I_P {core.copy_ptat:.5f} and I_C {core.copy_ctat:.5f}, supply gain {core.supply_gain * 100:.4f} %/V, "
+    lines.append(f"core: copies of I_P {core.copy_ptat:.5f} and I_C {core.copy_ctat:.5f}, "
                  f"largest miss of I_tot {residuals['i_tot_pct']:.4f} %")
+    if core.per_volt:
+        lines.append("core: per volt of vdd at 0, 37 and 70 C: " + "; ".join(
+            f"{name} " + " ".join(f"{eq.quadratic_of(core.per_volt[name], temp) * scale:.3f}" for temp in (0, 37, 70)) + f" {unit}"
+            for name, scale, unit in (("vbe", 1e6, "uV/V"), ("pair_excess", 1e6, "uV/V"), ("offset1", 1e6, "uV/V"),
+                                      ("offset2", 1e6, "uV/V"), ("gain", 100, "%/V")))
+            + f"; largest miss of I_tot at every supply {residuals['i_tot_supply_pct']:.4f} %")
     lines.append("ramp: temp vdd i_tot_ua c_charge_pf c_discharge_pf ratio_charge ratio_discharge v_h v_l "
                  "delay_high_ns delay_low_ns decision_rise_ns decision_fall_ns period_ns")
     for result in results:
@@ -420,30 +508,44 @@ def run(corner, sweep_temps=()):
     results = oscillator_records(corner, core_table)
     oscillator = fit_oscillator(corner, results)
     converter = eq.Converter(core, oscillator)
+    estimate = noise_estimate(corner, converter, core_table)
 
-    figures = {"inaccuracy_c": eq.inaccuracy(converter, corner.vdd, corner.vref)}
-    per_degree, per_mv, per_volt = eq.sensitivities(converter, corner.vdd, corner.vref)
+    generator = np.random.default_rng([PHASE_SEED, corner.phase_seed])
+    grid, errors = eq.sampled_errors(converter, corner.vdd, corner.vref, generator)
+    point = estimate["point_c"]
+    figures = {"inaccuracy_c": eq.inaccuracy(errors, grid, point),
+               "systematic_c": np.max(np.abs(errors)),
+               "calibration_c_rms": point,
+               "calibration_0c_c": 3 * eq.frozen_error(point, 0.0),
+               "calibration_70c_c": 3 * eq.frozen_error(point, 70.0),
+               "noise_estimate_c_rms": estimate["total_c"]}
+    per_degree, per_mv, per_volt, per_clock = eq.sensitivities(converter, corner.vdd, corner.vref)
     figures["counts_per_c"] = per_degree
     figures["vref_c_per_mv"] = per_mv
-    extra = {}
+    figures["clk_ref_c_per_pct"] = per_clock
+    extra = {
+        "noise estimate": (f"one conversion: core and mirror {estimate['core_c']:.5f} C rms ({estimate['relative_ppm']:.3f} ppm of I_osc), "
+                           f"of which pnp flicker {estimate['pnp_c']:.5f} C rms; comparator {estimate['comparator_c']:.6f} C rms "
+                           f"from {estimate['decision_uv']:.1f} uV and {estimate['decision_ps']:.2f} ps a decision, "
+                           f"{estimate['jitter_ps']:.1f} ps at the window's end; band {NOISE_LOW_HZ:g} Hz up"),
+        "calibration point": ", ".join(f"{count} conversions {value:.5f}" for count, value in estimate["choices"].items())
+                             + f" C rms; {eq.CALIBRATION_COUNTS} are averaged",
+    }
     if corner.nominal:
         figures["vdd_c_per_v"] = per_volt
+        figures["supply_change_pct"] = 100 * eq.supply_change(converter, corner.temp, corner.vref, *SUPPLY_RANGE)
         model_period = converter.period(corner.temp, corner.vdd, corner.vref)
         transistor = transistor_period(corner, model_period)
         figures["period_model_ns"] = 1e9 * model_period
         figures["period_transistor_ns"] = 1e9 * transistor
         figures["period_error_pct"] = 100 * abs(model_period / transistor - 1)
-        estimate = noise_estimate(corner, converter, core_table)
-        figures["noise_estimate_c_rms"] = estimate["total_c"]
-        extra["noise estimate"] = (f"core and mirror {estimate['core_c']:.5f} C rms ({estimate['relative_ppm']:.3f} ppm of I_osc), "
-                                   f"of which pnp flicker {estimate['pnp_c']:.5f} C rms; comparator {estimate['comparator_c']:.6f} C rms "
-                                   f"from {estimate['decision_uv']:.1f} uV and {estimate['decision_ps']:.2f} ps a decision")
+        supply_curve(converter, corner, corner.folder)
     for name, value in figures.items():
         if not np.isfinite(value):
             raise RecordError(f"the model's {name} is not finite")
 
     curve(converter, corner, corner.folder)
-    write_errors(converter, corner, corner.folder)
+    write_errors(corner.folder, grid, errors, point)
     extra["cpu"] = ", ".join(f"{name} {seconds:.1f} s" for name, seconds in CPU_SECONDS.items())
     extra["cpu"] += f", {child_cpu():.1f} s in all"
     write_report(corner.folder, corner, core, residuals, oscillator, results, figures, extra)
@@ -468,8 +570,7 @@ def main(argv=None):
     except (RecordError, ValueError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    if "noise_estimate_c_rms" in figures:
-        print("the noise below is an estimate from .noise spectra at the operating point, not from a transient")
+    print("the noise and calibration figures below are estimates from .noise spectra at the operating point, not from a transient")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"model: the block simulations took {child_cpu():.1f} s of cpu", file=sys.stderr)

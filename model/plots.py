@@ -37,7 +37,7 @@ def seeds_plot(temps, errors, path):
     axis.axvline(42, color="grey", linewidth=0.5)
     axis.set_xlabel("temperature (°C)")
     axis.set_ylabel("reading error after the fit (°C)")
-    axis.set_title(f"Model at tt, fit at 32 and 42 °C, {len(errors)} mismatch seeds")
+    axis.set_title(f"Model at tt, fit at 32 and 42 °C, {len(errors)} mismatch seeds, counts at own phases", fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=90)

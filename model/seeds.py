@@ -11,7 +11,8 @@ import numpy as np
 from .records import RecordError, last_words, read_figures, read_rows
 
 SAMPLE = re.compile(r"^(?P<where>.+)_sample_(?P<number>\d+)$")
-FIGURES = ("inaccuracy_c", "counts_per_c", "vref_c_per_mv")
+FIGURES = ("inaccuracy_c", "systematic_c", "calibration_c_rms", "calibration_0c_c", "calibration_70c_c",
+           "noise_estimate_c_rms", "counts_per_c", "vref_c_per_mv")
 ERROR_STEP = 25
 
 
@@ -38,7 +39,7 @@ def worst_seed(values):
 
 def report(run):
     """Lines of the table, and the number of failed seeds."""
-    lines = ["seed " + " ".join(f"{name:>14}" for name in FIGURES)]
+    lines = ["seed " + " ".join(f"{name:>20}" for name in FIGURES)]
     figures, errors, failed = {}, {}, 0
     grid = None
     for seed, folder in samples(run).items():
@@ -49,21 +50,22 @@ def report(run):
             lines.append(f"{seed:4d} failed: {last_words(folder / 'command.log')}")
             continue
         figures[seed] = values
-        data = read_rows(folder / "trim_errors.txt", 2)
+        data = read_rows(folder / "trim_errors.txt", 3)
         if grid is None:
             grid = data[:, 0]
         elif data.shape[0] != len(grid) or np.any(data[:, 0] != grid):
             raise RecordError(f"{folder}: its error grid differs from the first seed's")
         errors[seed] = data[:, 1]
-        lines.append(f"{seed:4d} " + " ".join(f"{values[name]:14.6g}" for name in FIGURES))
+        lines.append(f"{seed:4d} " + " ".join(f"{values[name]:20.6g}" for name in FIGURES))
     if figures:
         for label, function in (("least", np.min), ("greatest", np.max), ("mean", np.mean), ("std", lambda values: np.std(values, ddof=1) if len(values) > 1 else 0.0)):
             row = [function([figures[seed][name] for seed in figures]) for name in FIGURES]
-            lines.append(f"{label:>8} " + " ".join(f"{value:14.6g}" for value in row))
+            lines.append(f"{label:>8} " + " ".join(f"{value:20.6g}" for value in row))
         seed = worst_seed({seed: figures[seed]["inaccuracy_c"] for seed in figures})
         lines.append(f"worst seed {seed}: inaccuracy_c {figures[seed]['inaccuracy_c']:.6g}")
         lines.append("")
-        lines.append("## trimmed error in C against temperature, a column for each seed")
+        lines.append("## trimmed error in C against temperature, a column for each seed, every count at its own window phase;")
+        lines.append("## inaccuracy_c adds to it the frozen calibration error at 3 sigma, which the model does not draw")
         seeds = list(errors)
         lines.append("temp_c " + " ".join(f"{seed:>9d}" for seed in seeds))
         for index in range(0, len(grid), ERROR_STEP):

@@ -361,7 +361,6 @@ def test_loop_with_a_missing_or_garbled_record_fails(tmp_path):
         assert code == 1 and not figures and error
 
 
-
 def write_vcd(path, signals, timescale="1 ps"):
     """VCD of one-bit signals, each a list of (time in s, value), with every signal 0 at time zero."""
     identifiers = {name: chr(33 + k) for k, name in enumerate(signals)}
@@ -378,105 +377,160 @@ def write_vcd(path, signals, timescale="1 ps"):
     return str(path)
 
 
-def logic_signals(count, opened, closed, ready):
-    """ready rising at ready, with the count loaded at the same moment, and the window."""
-    signals = {"ready": [(ready, "1")], "window": [(opened, "1"), (closed, "0")]}
-    signals |= {f"count{bit}": [(ready, "1")] if count >> bit & 1 else [] for bit in range(16)}
-    return signals
+def waveform(points, time):
+    when, value = np.array(points).T
+    return np.interp(time, when, value)
 
 
-CLOCK_EDGES = edges_from([500e-9] * 60, start=2e-6)
+def pulses(rises, high, rise=1e-9, vdd=1.8):
+    """Points of a clock rising at each time of rises and high for the time high."""
+    points = [(0.0, 0.0)]
+    for start in rises:
+        points += [(start - rise / 2, 0.0), (start + rise / 2, vdd), (start + high, vdd), (start + high + rise, 0.0)]
+    return points
 
 
-def conversion_run(tmp_path, signals, timescale="1 ps", clock=None):
-    if clock is None:
-        clock = write(tmp_path / "clock.txt", *square_wave(CLOCK_EDGES))
-    logic = write_vcd(tmp_path / "logic.vcd", signals, timescale)
-    return run("conversion", clock, logic, "--level", 0.9)
+# clk_ref at 4 MHz with its rising edges at 1 ns + n 250 ns, clk_out rising at 100 ns + k 333 ns
+# and high for 100 ns, pd released at clk_ref edge 3, blank 4, window 10 and guard 6: the window
+# runs from edge 8 (2.001 us) to edge 18 (4.501 us) and holds clk_out rises 6 to 13 (8 edges) but
+# only 7 falls, the count is sampled at edge 22 (5.501 us) and ready rises at edge 24 (6.001 us)
+REFERENCE_EDGES = 1e-9 + 250e-9 * np.arange(40)
+KNOWN = {"blank": 4, "window": 10, "guard": 6}
 
 
-def test_conversion_counts_the_rising_edges_inside_the_window(tmp_path):
-    # the window opens just after rising edge 4 and closes between falling edge 40 and rising edge 41,
-    # so rising edges 5 to 40 are inside (36), and falling edges 4 to 40 would be 37
-    opened, closed = CLOCK_EDGES[4] + 1e-9, CLOCK_EDGES[40] + 250e-9
-    for count, error in ((36, 0), (37, 1), (35, 1)):
-        code, figures, stderr = conversion_run(tmp_path, logic_signals(count, opened, closed, CLOCK_EDGES[45]))
+def conversion_case(tmp_path, count=8, release=3, open_shift=0, close_shift=0, ready_shift=0, pd_delay=1.5e-9,
+                    pd_points=None, clock_stop=None, clock_phase=100e-9, guard=6, bits=16, drop=()):
+    opening = release + KNOWN["blank"] + 1
+    closing = opening + KNOWN["window"]
+    readying = closing + guard
+    ready = REFERENCE_EDGES[readying + ready_shift] + 0.5e-9
+    end = REFERENCE_EDGES[readying] + 100e-9
+    released = REFERENCE_EDGES[release] + pd_delay
+    if pd_points is None:
+        pd_points = [(0.0, 1.8), (released - 0.5e-9, 1.8), (released + 0.5e-9, 0.0), (end, 0.0)]
+    rises = clock_phase + 333e-9 * np.arange(40)
+    if clock_stop is not None:
+        rises = rises[rises < clock_stop]
+    shapes = [pulses(REFERENCE_EDGES, 124e-9), pd_points, pulses(rises, 100e-9)]
+
+    # every corner of the three piecewise-linear signals, so that each is exact in the record
+    time = np.unique([when for shape in shapes for when, _ in shape] + [end])
+    time = time[(time >= 0) & (time <= end)]
+    record = write(tmp_path / "conversion.txt", time, *(waveform(shape, time) for shape in shapes))
+
+    signals = {"ready": [(ready, "1")],
+               "enable": [(REFERENCE_EDGES[opening + open_shift] + 0.5e-9, "1"),
+                          (REFERENCE_EDGES[closing + close_shift] + 0.5e-9, "0")]}
+    signals |= {f"count{bit}": [(ready, "1")] if count >> bit & 1 else [] for bit in range(bits)}
+    for name in drop:
+        del signals[name]
+    logic = write_vcd(tmp_path / "logic.vcd", signals)
+    return record, logic
+
+
+def conversion_run(record, logic, guard=6, *extra):
+    return run("conversion", record, logic, "--level", 0.9, "--blank", KNOWN["blank"],
+               "--window", KNOWN["window"], "--guard", guard, *extra)
+
+
+def test_conversion_counts_the_rising_edges_that_the_synchroniser_admits(tmp_path):
+    for count, error in ((8, 0), (9, 1), (7, 1), (10, 2), (4, 4)):
+        code, figures, stderr = conversion_run(*conversion_case(tmp_path, count=count))
         assert code == 0, stderr
-        assert figures["window_edges"] == 36
+        assert figures["window_edges"] == 8
         assert figures["count"] == count
         assert figures["count_error"] == error
-        assert figures["window_us"] == pytest.approx((closed - opened) * 1e6, abs=1e-6)
+        assert figures["window_us"] == pytest.approx(2.5, abs=1e-9)
+        assert figures["ready_us"] == pytest.approx(6.0015, abs=1e-6)
 
 
-def test_conversion_window_just_before_an_edge_takes_that_edge(tmp_path):
-    signals = logic_signals(36, CLOCK_EDGES[4] - 1e-9, CLOCK_EDGES[39] + 1e-9, CLOCK_EDGES[45])
-    code, figures, stderr = conversion_run(tmp_path, signals)
-    assert code == 0, stderr
-    assert figures["window_edges"] == 36 and figures["count_error"] == 0
+def test_conversion_one_cycle_short_or_late_window_fails(tmp_path):
+    short = conversion_case(tmp_path, close_shift=-1, ready_shift=-1)
+    code, figures, error = conversion_run(*short)
+    assert code == 1 and not figures and "enable fell" in error
+
+    late = conversion_case(tmp_path, open_shift=1, close_shift=1, ready_shift=1)
+    code, figures, error = conversion_run(*late)
+    assert code == 1 and not figures and "enable rose" in error
+
+    for shift in (-1, 1):
+        code, figures, error = conversion_run(*conversion_case(tmp_path, ready_shift=shift))
+        assert code == 1 and not figures and "ready rose" in error
 
 
-def test_conversion_reads_the_count_at_ready_in_bit_order(tmp_path):
-    # 37 is 0b100101, which read in reverse bit order is 42496; the count clears 1 us after ready
-    ready = CLOCK_EDGES[45]
-    signals = logic_signals(37, CLOCK_EDGES[3] + 1e-9, CLOCK_EDGES[40] + 1e-9, ready)
-    for bit in (0, 2, 5):
-        signals[f"count{bit}"].append((ready + 1e-6, "0"))
-    code, figures, stderr = conversion_run(tmp_path, signals)
-    assert code == 0, stderr
-    assert figures["count"] == 37 and figures["window_edges"] == 37 and figures["count_error"] == 0
+def test_conversion_holds_the_window_to_the_blanking_and_guard_given(tmp_path):
+    case = conversion_case(tmp_path)
+    for blank, window, guard in ((5, 10, 6), (3, 10, 6), (4, 9, 6), (4, 11, 6), (4, 10, 7)):
+        code, figures, error = run("conversion", *case, "--level", 0.9, "--blank", blank, "--window", window,
+                                   "--guard", guard)
+        assert code == 1 and not figures and error
 
 
-def test_conversion_takes_the_time_unit_of_the_record(tmp_path):
-    signals = logic_signals(20, CLOCK_EDGES[10] + 10e-9, CLOCK_EDGES[30] + 10e-9, CLOCK_EDGES[50] + 10e-9)
-    code, figures, stderr = conversion_run(tmp_path, signals, timescale="1 ns")
-    assert code == 0, stderr
-    assert figures["window_edges"] == 20 and figures["count_error"] == 0
+def test_conversion_fails_when_an_admitted_edge_comes_after_the_sample(tmp_path):
+    # with a guard of 3 the count is sampled at edge 19 (4.751 us), before clk_out rises 14 and 15
+    code, figures, error = conversion_run(*conversion_case(tmp_path, guard=3), 3)
+    assert code == 1 and not figures and "after the count is sampled" in error
+
+    # clk_out stopping just after the window never brings the last two admitted edges
+    code, figures, error = conversion_run(*conversion_case(tmp_path, clock_stop=4.6e-6))
+    assert code == 1 and not figures and "stops before the last edge" in error
 
 
-def test_conversion_fails_when_ready_never_rose_or_the_window_stays_open(tmp_path):
-    signals = logic_signals(36, CLOCK_EDGES[4] + 1e-9, CLOCK_EDGES[40] + 1e-9, CLOCK_EDGES[45])
-    signals["ready"] = []
-    code, figures, error = conversion_run(tmp_path, signals)
-    assert code == 1 and not figures and "ready never rose" in error
+def test_conversion_takes_either_count_for_an_edge_at_a_window_end(tmp_path):
+    # clk_out rise 6 lands 0.3 ns after the window opens
+    case = conversion_case(tmp_path, count=7, clock_phase=2.0013e-6 - 6 * 333e-9)
+    code, figures, error = conversion_run(*case)
+    assert code == 0, error
+    assert figures["count_error"] == 0 and "7 or 8" in error
 
-    signals = logic_signals(36, CLOCK_EDGES[4] + 1e-9, CLOCK_EDGES[40] + 1e-9, CLOCK_EDGES[30])
-    code, figures, error = conversion_run(tmp_path, signals)
-    assert code == 1 and not figures and "did not close" in error
+    case = conversion_case(tmp_path, count=7, clock_phase=2.0013e-6 - 6 * 333e-9)
+    code, figures, error = conversion_run(*case, 6, "--resolution", 0.1e-9)
+    assert code == 0 and figures["window_edges"] == 8 and figures["count_error"] == 1
+
+
+def test_conversion_fails_unless_pd_holds_high_until_its_release(tmp_path):
+    released = REFERENCE_EDGES[3] + 1.5e-9
+    dips = ([(0.0, 0.0), (3e-9, 1.8), (released - 0.5e-9, 1.8), (released + 0.5e-9, 0.0), (1e-5, 0.0)],
+            [(0.0, 1.8), (0.3e-6, 1.8), (0.301e-6, 1.3), (0.303e-6, 1.8), (released - 0.5e-9, 1.8),
+             (released + 0.5e-9, 0.0), (1e-5, 0.0)])
+    for points in dips:
+        code, figures, error = conversion_run(*conversion_case(tmp_path, pd_points=points))
+        assert code == 1 and not figures and "pd" in error
+
+    back = [(0.0, 1.8), (released - 0.5e-9, 1.8), (released + 0.5e-9, 0.0), (4e-6, 0.0), (4.001e-6, 1.8),
+            (4.1e-6, 1.8), (4.101e-6, 0.0), (1e-5, 0.0)]
+    code, figures, error = conversion_run(*conversion_case(tmp_path, pd_points=back))
+    assert code == 1 and not figures and "rises again" in error
+
+    code, figures, error = conversion_run(*conversion_case(tmp_path, pd_delay=100e-9))
+    assert code == 1 and not figures and "pd fell" in error
 
 
 def test_conversion_fails_when_the_count_was_never_read(tmp_path):
-    signals = logic_signals(36, CLOCK_EDGES[4] + 1e-9, CLOCK_EDGES[40] + 1e-9, CLOCK_EDGES[45])
-    signals["count3"] = [(0.0, "x")]
-    code, figures, error = conversion_run(tmp_path, signals)
-    assert code == 1 and not figures and "count was never read" in error
+    record, logic = conversion_case(tmp_path)
+    garbled = Path(logic).read_text().replace("#6001500\n", "#6001500\nx'\n")
+    Path(logic).write_text(garbled)
+    code, figures, error = conversion_run(record, logic)
+    assert code == 1 and not figures and "never read" in error
 
-    signals = logic_signals(36, CLOCK_EDGES[4] + 1e-9, CLOCK_EDGES[40] + 1e-9, CLOCK_EDGES[45])
-    del signals["count3"]
-    code, figures, error = conversion_run(tmp_path, signals)
-    assert code == 1 and not figures and "count was never read" in error
-
-
-def test_conversion_fails_when_no_edge_falls_inside_the_window(tmp_path):
-    time = np.linspace(0, 50e-6, 501)
-    stopped = write(tmp_path / "stopped.txt", time, np.zeros_like(time))
-    code, figures, error = conversion_run(tmp_path, logic_signals(0, 10e-6, 40e-6, 45e-6), clock=stopped)
-    assert code == 1 and not figures and "did not run" in error
+    for name in ("count3", "enable", "ready"):
+        code, figures, error = conversion_run(*conversion_case(tmp_path, drop=(name,)))
+        assert code == 1 and not figures and name in error
 
 
 def test_conversion_with_a_missing_or_garbled_record_fails(tmp_path):
-    clock = write(tmp_path / "clock.txt", *square_wave(CLOCK_EDGES))
-    logic = write_vcd(tmp_path / "logic.vcd", logic_signals(36, CLOCK_EDGES[4] + 1e-9, CLOCK_EDGES[40] + 1e-9,
-                                                            CLOCK_EDGES[45]))
-    for records in ((clock, CASES / "no_such_record.vcd"), (CASES / "garbled_record.txt", logic),
+    record, logic = conversion_case(tmp_path)
+    for records in ((record, CASES / "no_such_record.vcd"), (CASES / "garbled_record.txt", logic),
                     (CASES / "no_such_record.txt", logic)):
-        code, figures, error = run("conversion", *records, "--level", 0.9)
+        code, figures, error = conversion_run(*records)
         assert code == 1 and not figures and error
 
-    # the garbled case holds a one-bit count, and passes once its stray line is taken out
+    # the garbled case holds a four-bit count, and passes once its stray line is taken out
     garbled = (CASES / "garbled_logic_record.txt").read_text()
-    code, figures, error = run("conversion", clock, CASES / "garbled_logic_record.txt", "--level", 0.9, "--bits", 1)
+    code, figures, error = conversion_run(record, CASES / "garbled_logic_record.txt", 6, "--bits", 4)
     assert code == 1 and not figures and "not a value change" in error
     mended = tmp_path / "mended.vcd"
     mended.write_text("\n".join(line for line in garbled.splitlines() if "warning" not in line) + "\n")
-    code, figures, error = run("conversion", clock, mended, "--level", 0.9, "--bits", 1)
+    code, figures, error = conversion_run(record, mended, 6, "--bits", 4)
     assert code == 0, error
+    assert figures["count"] == 8 and figures["count_error"] == 0

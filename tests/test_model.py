@@ -18,14 +18,14 @@ LN8 = np.log(8)
 K_OVER_Q = eq.BOLTZMANN / eq.CHARGE
 
 
-def ideal_core(vbe_slope=-2e-3, r1=14e3, r2=288e3, supply_gain=0.0):
+def ideal_core(vbe_slope=-2e-3, r1=14e3, r2=288e3, per_volt=None):
     """Linear V_BE, exact (kT/q) ln 8, no offsets, no resistor drift, unit copies."""
     t_ref = eq.REFERENCE_C + eq.ZERO_CELSIUS
     v_ref = 0.698
     v_gap = v_ref - vbe_slope * t_ref
     return eq.Core(vbe=(v_gap, v_ref, 0.0), pair_excess=(0.0, 0.0, 0.0), offset1=(0.0, 0.0, 0.0),
                    offset2=(0.0, 0.0, 0.0), r1=(r1, 0.0, 0.0), r2=(r2, 0.0, 0.0), copy_ptat=1.0, copy_ctat=1.0,
-                   vdd=1.8, supply_gain=supply_gain)
+                   vdd=1.8, per_volt=per_volt or {})
 
 
 def flat(value):
@@ -52,18 +52,21 @@ def test_ideal_ptat_and_vbe_give_the_known_current_slope():
 
 
 def test_ideal_terms_give_the_known_sensitivities():
-    converter = eq.Converter(ideal_core(supply_gain=0.01), ideal_oscillator())
+    converter = eq.Converter(ideal_core(per_volt={"gain": (0.01, 0.0, 0.0)}), ideal_oscillator())
     vref = 1.2
     window = eq.window_seconds()
     # f = ratio I_tot / (2 C vref / 3), linear in temperature
     current_slope = K_OVER_Q * LN8 * (1 / 14e3 + 1 / 288e3) + 2e-3 / 288e3
     per_degree = window * 2.0 * current_slope / (2 * 2.2e-12 * vref / 3)
     counts = window * converter.frequency(37.0, 1.8, vref)
-    per_degree_model, per_mv, per_volt = eq.sensitivities(converter, 1.8, vref)
+    per_degree_model, per_mv, per_volt, per_clock = eq.sensitivities(converter, 1.8, vref)
     assert per_degree_model == pytest.approx(per_degree, rel=1e-6)
-    # a higher vref lowers the count, so the reading falls
+    # a higher vref lowers the count, so the reading falls, and so does a faster clk_ref
     assert per_mv == pytest.approx(-counts * 1e-3 / vref / per_degree, rel=1e-3)
     assert per_volt == pytest.approx(counts * 0.01 / per_degree, rel=1e-6)
+    assert per_clock == pytest.approx(-counts * 0.01 / per_degree, rel=1e-6)
+    # about 1 %/C, so 0.1 % of clk_ref reads as about 0.1 C
+    assert 0.08 < -0.1 * per_clock < 0.12
 
 
 def test_period_is_the_ramps_plus_four_loop_delays():
@@ -173,8 +176,125 @@ def test_band_power_of_a_flat_density():
     assert noise.band_power(frequency, np.full(3, 2e-16), 10.0, 1e5) == pytest.approx(2e-16 * (1e5 - 10), rel=1e-6)
 
 
-def test_jitter_adds_in_power_over_the_decisions():
-    assert noise.accumulated_jitter(100e-12, 2e6, 5e-3) == pytest.approx(np.sqrt(2e4) * 100e-12)
+def test_jitter_of_a_decision_moves_both_ramps():
+    # equal slopes: a decision late by dv / S also raises the peak by dv, which costs another dv / S
+    slope = 1e6
+    assert noise.accumulated_jitter(100e-6, slope, slope, 2e6, 5e-3) == pytest.approx(np.sqrt(2e4) * 200e-12)
+
+
+@pytest.mark.parametrize("slopes", [(1e6, 2e6), (2e6, 1e6)])
+def test_jitter_of_unequal_ramps_in_either_order(slopes):
+    assert noise.accumulated_jitter(1e-3, *slopes, 2e6, 5e-3) == pytest.approx(np.sqrt(2e4) * 1.5e-9)
+
+
+def test_mean_of_conversions_of_white_noise():
+    frequency = np.logspace(-2, 8, 101)
+    density = np.full_like(frequency, 4e-18)
+    single = 4e-18 / (2 * 5e-3)
+    for count in (1, 10, 100):
+        power = noise.averaged_power(frequency, density, 5e-3, count, 5.045e-3, frequency[0], frequency[-1])
+        assert power == pytest.approx(single / count, rel=0.02)
+
+
+def test_mean_of_back_to_back_windows_of_flicker_is_one_long_window():
+    frequency = np.logspace(-2, 8, 101)
+    density = 1e-15 / frequency
+    for count in (16, 100):
+        averaged = noise.averaged_power(frequency, density, 5e-3, count, 5e-3, 0.1, 1e8)
+        assert averaged == pytest.approx(noise.window_average_power(frequency, density, count * 5e-3, 0.1, 1e8), rel=1e-3)
+    # flicker averages down far slower than 1 / N
+    one = noise.averaged_power(frequency, density, 5e-3, 1, 5.045e-3, 0.1, 1e8)
+    hundred = noise.averaged_power(frequency, density, 5e-3, 100, 5.045e-3, 0.1, 1e8)
+    assert 0.2 < hundred / one < 0.4
+
+
+@pytest.mark.parametrize("count, spacing", [(0, 5e-3), (10, 4e-3)])
+def test_impossible_conversions_fail(count, spacing):
+    frequency = np.logspace(-2, 8, 101)
+    with pytest.raises(ValueError):
+        noise.averaged_power(frequency, 1e-15 / frequency, 5e-3, count, spacing, 0.1, 1e8)
+
+
+# calibration and quantisation
+
+def test_frozen_calibration_error_of_a_known_noise():
+    point = 0.01
+    assert eq.frozen_error(point, 32.0) == pytest.approx(point)
+    assert eq.frozen_error(point, 42.0) == pytest.approx(point)
+    assert eq.frozen_error(point, 37.0) == pytest.approx(point / np.sqrt(2))
+    assert eq.frozen_error(point, 45.0) == pytest.approx(point * np.hypot(0.3, 1.3))
+    assert eq.frozen_error(point, 0.0) == pytest.approx(point * np.hypot(4.2, 3.2))
+    assert eq.frozen_error(point, 70.0) == pytest.approx(point * np.hypot(2.8, 3.8))
+
+
+@pytest.mark.parametrize("errors, expected", [([0.06, 0.0, 0.02], 0.06 + 0.03 * np.hypot(1.2, 0.2)),
+                                              ([0.02, 0.0, 0.06], 0.06 + 0.03 * np.hypot(0.3, 1.3))])
+def test_inaccuracy_adds_the_frozen_error_where_the_sum_is_worst(errors, expected):
+    assert eq.inaccuracy(errors, [30.0, 37.0, 45.0], 0.01) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("errors, point", [([], 0.01), ([0.01, np.nan], 0.01), ([0.01], np.nan), ([0.01], -0.01)])
+def test_inaccuracy_refuses_missing_values(errors, point):
+    with pytest.raises(ValueError):
+        eq.inaccuracy(errors, [30.0, 45.0][:len(errors)], point)
+
+
+def test_counts_at_independent_phases_are_unbiased():
+    frequency = 9268.37 / eq.window_seconds()
+    generator = np.random.default_rng(1)
+    counts = eq.count(np.full(20000, frequency), phase=generator.random(20000))
+    assert set(np.unique(counts)) == {9268.0, 9269.0}
+    assert np.mean(counts) == pytest.approx(9268.37, abs=0.01)
+    assert eq.phased_counts(frequency, np.random.default_rng(2), averages=20000) == pytest.approx(9268.37, abs=0.01)
+    assert eq.count(frequency) == 9268
+
+
+def test_phases_follow_their_seed():
+    frequency = np.linspace(1.7e6, 2.1e6, 50)
+    first = eq.phased_counts(frequency, np.random.default_rng([3742, 1]))
+    assert np.array_equal(first, eq.phased_counts(frequency, np.random.default_rng([3742, 1])))
+    assert not np.array_equal(first, eq.phased_counts(frequency, np.random.default_rng([3742, 2])))
+
+
+def test_sampled_errors_of_a_linear_clock_stay_within_the_counts():
+    converter = eq.Converter(ideal_core(), ideal_oscillator())
+    generator = np.random.default_rng(5)
+    grid, errors = eq.sampled_errors(converter, 1.8, 1.2, generator, averages=1000)
+    per_degree = eq.sensitivities(converter, 1.8, 1.2)[0]
+    # the reading's count is off by less than one, and the averaged calibration counts by little
+    assert np.max(np.abs(errors)) < 1.1 / per_degree
+    assert np.max(np.abs(errors)) > 0.8 / per_degree
+    assert abs(np.mean(errors)) < 0.1 / per_degree
+    with pytest.raises(ValueError):
+        eq.phased_counts(1e6, generator, averages=0)
+
+
+# supply terms
+
+def test_supply_terms_follow_their_temperature_curves():
+    # OTA1 100 uV/V at every temperature, OTA2 50 uV/V at 37 C rising 2 uV/V per degree
+    core = ideal_core(per_volt={"offset1": (100e-6, 0.0, 0.0), "offset2": (50e-6, 2e-6, 0.0)})
+    plain = ideal_core()
+    for temp in (27.0, 37.0, 47.0):
+        shift = core.currents(temp, 2.0)[2] - plain.currents(temp, 1.8)[2]
+        offset2_per_volt = 50e-6 + 2e-6 * (temp - 37)
+        assert shift == pytest.approx(0.2 * (100e-6 / 14e3 - offset2_per_volt / 288e3), rel=1e-6)
+
+
+def test_oscillator_supply_terms_are_temperature_curves():
+    oscillator = ideal_oscillator()
+    oscillator.per_volt["delay_high"] = eq.TemperatureCurve([30.0, 37.0, 45.0], [1e-9, 2e-9, 3e-9])
+    # equal slopes, so a longer delay at V_H adds twice itself to the period
+    for temp, per_volt in ((30.0, 1e-9), (37.0, 2e-9), (45.0, 3e-9)):
+        change = oscillator.period(1.8e-6, temp, 1.9, 1.2) - oscillator.period(1.8e-6, temp, 1.8, 1.2)
+        assert change == pytest.approx(2 * 0.1 * per_volt, rel=1e-6)
+
+
+def test_supply_change_of_a_known_gain():
+    converter = eq.Converter(ideal_core(per_volt={"gain": (0.01, 0.0, 0.0)}), ideal_oscillator())
+    assert eq.supply_change(converter, 37.0, 1.2) == pytest.approx((1 + 0.0018) / (1 - 0.0018) - 1, rel=1e-9)
+    falling = eq.Converter(ideal_core(per_volt={"gain": (-0.01, 0.0, 0.0)}), ideal_oscillator())
+    assert eq.supply_change(falling, 37.0, 1.2) == pytest.approx((1 - 0.0018) / (1 + 0.0018) - 1, rel=1e-9)
 
 
 @pytest.mark.parametrize("density", [[1e-18, -1e-18, 1e-18], [1e-18, np.nan, 1e-18], [1e-18, 0.0, 1e-18]])
@@ -372,19 +492,24 @@ def seed_folder(run, number, figures, errors=None):
     folder = run / "spec" / "model" / f"tt_temp_37_sample_{number}"
     write(folder / "command.log", figures)
     if errors is not None:
-        write(folder / "trim_errors.txt", "# temp_c error_after_fit_c\n" + "".join(
-            f"{30 + 0.01 * k:.2f} {value:.6f}\n" for k, value in enumerate(errors)))
+        write(folder / "trim_errors.txt", "# temp_c error_after_fit_c calibration_3sigma_c\n" + "".join(
+            f"{30 + 0.01 * k:.2f} {value:.6f} 0.1\n" for k, value in enumerate(errors)))
+
+
+def seed_figures(inaccuracy, counts):
+    return (f"inaccuracy_c = {inaccuracy}\nsystematic_c = 0.04\ncalibration_c_rms = 0.025\ncalibration_0c_c = 0.4\n"
+            f"calibration_70c_c = 0.36\nnoise_estimate_c_rms = 0.046\ncounts_per_c = {counts}\nvref_c_per_mv = -0.075\n")
 
 
 def test_seed_table_lists_each_seed_the_worst_and_the_failures(tmp_path):
     grid = np.zeros(51)
-    seed_folder(tmp_path, 1, "inaccuracy_c = 0.031\ncounts_per_c = 92\nvref_c_per_mv = -0.075\n", grid + 0.01)
-    seed_folder(tmp_path, 2, "inaccuracy_c = 0.036\ncounts_per_c = 91\nvref_c_per_mv = -0.074\n", grid - 0.02)
+    seed_folder(tmp_path, 1, seed_figures(0.131, 92), grid + 0.01)
+    seed_folder(tmp_path, 2, seed_figures(0.136, 91), grid - 0.02)
     seed_folder(tmp_path, 3, "model: ngspice exited 1 on model_ramp.sp\n")
     lines, failed = seeds.report(tmp_path)
     assert failed == 1
     assert any(line.startswith("   3 failed: model: ngspice exited 1") for line in lines)
-    assert "worst seed 2: inaccuracy_c 0.036" in lines
+    assert "worst seed 2: inaccuracy_c 0.136" in lines
     path = tmp_path / "seeds.txt"
     path.write_text("\n".join(lines) + "\n")
     temps, errors = seeds.read_errors(path)
@@ -395,8 +520,8 @@ def test_seed_table_lists_each_seed_the_worst_and_the_failures(tmp_path):
 def test_seed_table_fails_without_samples_or_with_a_garbled_record(tmp_path):
     with pytest.raises(RecordError):
         seeds.report(tmp_path)
-    seed_folder(tmp_path, 1, "inaccuracy_c = 0.031\ncounts_per_c = 92\nvref_c_per_mv = -0.075\n")
-    write(tmp_path / "spec/model/tt_temp_37_sample_1/trim_errors.txt", "30.00 0.01 0.02\n")
+    seed_folder(tmp_path, 1, seed_figures(0.131, 92))
+    write(tmp_path / "spec/model/tt_temp_37_sample_1/trim_errors.txt", "30.00 0.01\n")
     with pytest.raises(RecordError):
         seeds.report(tmp_path)
     path = tmp_path / "seeds.txt"
@@ -421,3 +546,72 @@ def test_preamp_nets_are_found_by_the_pair_gates(tmp_path):
         preamp_nets(path)
     with pytest.raises(RecordError):
         preamp_nets(tmp_path / "none.spice")
+
+
+# supply comparison with the recorded sweeps
+
+from model import supply  # noqa: E402
+
+SWEEP_TABLE = """corner          temp_c transistor_mhz  model_mhz  model_minus_transistor_pct
+slow_cold           30        1.38251    1.38221                      -0.022
+slow_cold           35        1.45870    1.45837                      -0.022
+slow_cold_high      30        1.38590    1.38577                      -0.009
+slow_cold_high      35        1.46206    1.46188                      -0.012
+"""
+
+
+def test_supply_comparison_beside_the_recorded_sweeps(tmp_path):
+    record = tmp_path / "sweep.txt"
+    record.write_text("# make temperature-sweep\n\n" + SWEEP_TABLE)
+    curve = tmp_path / "supply_curve.txt"
+    curve.write_text("# temp_c low high change_pct\n30 1.38 1.383 0.2174\n35 1.45 1.454 0.2759\n40 1.53 1.5 -1.9608\n")
+    lines = supply.compare(record, curve, "slow_cold", "slow_cold_high")
+    assert len(lines) == 3
+    fields = lines[2].split()
+    assert fields[0] == "35"
+    assert float(fields[3]) == pytest.approx(100 * (1.46206 / 1.45870 - 1), abs=1e-3)
+    assert float(fields[4]) == pytest.approx(0.276, abs=1e-3)
+    # the corners swapped give the change with its sign turned
+    swapped = supply.compare(record, curve, "slow_cold_high", "slow_cold")
+    assert float(swapped[2].split()[3]) == pytest.approx(100 * (1.45870 / 1.46206 - 1), abs=1e-3)
+
+
+def test_supply_comparison_fails_on_a_missing_or_garbled_input(tmp_path):
+    record = tmp_path / "sweep.txt"
+    record.write_text(SWEEP_TABLE)
+    curve = tmp_path / "supply_curve.txt"
+    curve.write_text("30 1.38 1.383\n")
+    with pytest.raises(RecordError):
+        supply.compare(record, curve, "slow_cold", "slow_cold_high")
+    curve.write_text("30 1.38 1.383 0.2\n")
+    with pytest.raises(RecordError):
+        supply.compare(record, curve, "slow_cold", "fast_hot")
+    with pytest.raises(RecordError):
+        supply.compare(record, tmp_path / "none.txt", "slow_cold", "slow_cold_high")
+    curve.write_text("50 1.38 1.383 0.2\n")
+    with pytest.raises(RecordError):
+        supply.compare(record, curve, "slow_cold", "slow_cold_high")
+
+
+def core_table(excess):
+    """Core operating points of an ideal core whose delta V_BE exceeds V_T ln 8 by excess."""
+    temps = np.array([0.0, 10, 20, 30, 37, 40, 50, 60, 70])
+    delta_vbe = eq.thermal_voltage(temps) * np.log(eq.EMITTER_RATIO) + excess
+    r1, r2 = 13.9e3, 288e3
+    vbe = 0.75 - 1.9e-3 * temps
+    i_p = delta_vbe / r1
+    i_c = (vbe - delta_vbe) / r2
+    zeros = np.zeros_like(temps)
+    return {"temp": temps, "vdd": zeros + 1.8, "vbe1": vbe, "delta_vbe": delta_vbe, "offset1": zeros,
+            "offset2": zeros, "vr1": delta_vbe, "vr2": vbe - delta_vbe, "i_p": i_p, "i_c": i_c,
+            "i_tot": i_p - i_c}
+
+
+@pytest.mark.parametrize("excess, kept", [(0.5e-3, 0.5e-3), (4e-3, 0.0)])
+def test_core_pair_beyond_the_mismatch_bound_keeps_the_pair_law(monkeypatch, excess, kept):
+    from model import bench
+
+    corner = type("Corner", (), {"vdd": 1.8, "supplies": [1.8]})()
+    monkeypatch.setattr(bench, "pair_excess", lambda corner, temps, currents: np.zeros_like(temps))
+    core, _ = bench.fit_core(corner, core_table(excess))
+    assert eq.quadratic_of(core.pair_excess, 37.0) == pytest.approx(kept, abs=1e-6)

@@ -6,6 +6,9 @@ module tfc_ctrl_tb;
   localparam int GUARD_CYCLES = 24;
   localparam int MIN_WINDOW = 8;
   localparam real SLOWEST_MHZ = 0.16338;
+  // slowest clock for which the datasheet promises every edge in the counter before the sample,
+  // three periods within the 22 us from the window's close to the sample at 1 MHz
+  localparam real PERMITTED_MHZ = 0.1364;
   localparam real FASTEST_MHZ = 3.5;
   // fastest trim pair (trim_r1 0, trim_r2 15) at fast_hot and 70 C
   localparam real TRIM_FASTEST_MHZ = 4.6591;
@@ -95,6 +98,10 @@ module tfc_ctrl_tb;
   // passes two flops, and only if edge k comes two clk_ref cycles before ready, when the Gray
   // sampler takes the count. No flop goes metastable in RTL, so the expected count is exact,
   // where silicon may gain or lose one edge at each end of the window.
+  //
+  // A clock at or above PERMITTED_MHZ must also put three edges between the close and the
+  // sample, whatever GUARD_CYCLES says, because a late resolution of the enable's first flop
+  // admits one more edge and silicon needs it in the counter too.
   longint edge_index = 0;
   int     reset_age = 0;
   bit     model_busy = 1'b0;
@@ -103,12 +110,15 @@ module tfc_ctrl_tb;
   bit     window_known = 1'b0;
   int     inside_edges = 0;
   int     after_edges = 0;
+  bit     guard_steady = 1'b0;
+  int     last_lost = 0;
   bit     model_pd = 1'b1;
   bit     model_ready = 1'b0;
   logic [15:0] model_count = 16'd0;
   int     conversions_done = 0;
 
   int checks = 0;
+  int guard_checks = 0;
   int zero_counts = 0;
   int saturated_counts = 0;
   int shortest_windows = 0;
@@ -130,6 +140,7 @@ module tfc_ctrl_tb;
     int lost;
     int total;
     lost = (after_edges >= 2) ? 0 : 2 - after_edges;
+    last_lost = lost;
     total = inside_edges - lost;
     if (total < 0) total = 0;
     if (total > 65535) total = 65535;
@@ -179,7 +190,10 @@ module tfc_ctrl_tb;
       t_close      = t_open + (close_edge - open_edge) * REF_PERIOD;
       t_sample     = t_close + (GUARD_CYCLES - 2) * REF_PERIOD;
       window_known = 1'b1;
+    end else if (edge_index == close_edge) begin
+      guard_steady = osc_on;
     end else if (edge_index == ready_edge) begin
+      check_guard();
       model_count  = expected_count();
       model_ready  = 1'b1;
       if (model_count == 16'd0) zero_counts++;
@@ -199,6 +213,17 @@ module tfc_ctrl_tb;
       end
     end
   end
+
+  always @(negedge osc_on) guard_steady = 1'b0;
+
+  task automatic check_guard();
+    if (guard_steady && (1.0 + 2.0 * osc_jitter) * osc_period_ns <= 1000.0 / PERMITTED_MHZ) begin
+      guard_checks++;
+      if (after_edges < 3)
+        report_miss($sformatf("only %0d clk_osc edges from the window's close to the sample at %0.4f MHz",
+                              after_edges, 1000.0 / osc_period_ns));
+    end
+  endtask
 
   always @(posedge clk_osc)
     if (window_known) begin
@@ -290,10 +315,11 @@ module tfc_ctrl_tb;
     mode = pick(0, 99);
 
     if (mode < 4) mhz = 0.0;
-    else if (mode < 12) mhz = SLOWEST_MHZ;
+    else if (mode < 8) mhz = SLOWEST_MHZ;
+    else if (mode < 12) mhz = PERMITTED_MHZ;
     else if (mode < 20) mhz = FASTEST_MHZ;
-    else if (mode < 45) mhz = SLOWEST_MHZ + (1.0 - SLOWEST_MHZ) * uniform();
-    else mhz = SLOWEST_MHZ * $pow(FASTEST_MHZ / SLOWEST_MHZ, uniform());
+    else if (mode < 45) mhz = PERMITTED_MHZ + (1.0 - PERMITTED_MHZ) * uniform();
+    else mhz = PERMITTED_MHZ * $pow(FASTEST_MHZ / PERMITTED_MHZ, uniform());
 
     osc_follows_pd = (pick(0, 3) == 0);
     osc_wake_ns = 1000.0 + 9000.0 * uniform();
@@ -350,6 +376,8 @@ module tfc_ctrl_tb;
 
   // directed cases, then random ones
   int target;
+  int most_lost;
+  real below_permitted[3] = '{0.1, 0.08, 0.04};
 
   initial begin
     rst_n = 1'b0;
@@ -379,6 +407,22 @@ module tfc_ctrl_tb;
     for (int phase = 0; phase < 6; phase++)
       convert($sformatf("about 65535 edges, phase %0d", phase), 65535.0 / 18725.0, 20 + phase, 18725);
     convert("stopped clock after saturation", 0.0, 20, 8);
+
+    // slowest permitted clock at many phases
+    for (int phase = 0; phase < 12; phase++)
+      convert($sformatf("0.1364 MHz, phase %0d", phase), PERMITTED_MHZ, 3 * phase, 40 + phase);
+
+    // slower clocks, where edges admitted by the enable can land after the sample
+    foreach (below_permitted[index]) begin
+      most_lost = 0;
+      for (int phase = 0; phase < 16; phase++) begin
+        convert($sformatf("%0.3f MHz, phase %0d", below_permitted[index], phase), below_permitted[index],
+                phase, 30 + 7 * phase);
+        if (last_lost > most_lost) most_lost = last_lost;
+      end
+      $display("below the permitted clock: %0.3f MHz, at most %0d admitted edges after the sample",
+               below_permitted[index], most_lost);
+    end
 
     // start during every phase of a conversion
     case_name = "start during a conversion";
@@ -475,6 +519,7 @@ module tfc_ctrl_tb;
 
     cycles(10);
     $display("logic_tb checks = %0d", checks);
+    $display("logic_tb guard_checks = %0d", guard_checks);
     $display("logic_tb failures = %0d", failures);
     $display("logic_tb protocol_misses = %0d", protocol_misses);
     $display("logic_tb cycles = %0d", edge_index);

@@ -18,41 +18,41 @@ charges and discharges one cap_mim_m3_1 capacitor between two taps of a resistor
 
 ## Results
 
-The figures below come from `signoff run signoff/tfc.toml` at commit 28f2c30 on 2026-12-23, with trim codes at mid range (8) unless the row says otherwise, and the model rows from the recorded runs that they name. The corners are tt (1.8 V, 37 °C, vref 1.2 V), slow_cold (ss, 1.62 V, 0 °C, vref 1.23 V, high resistors and capacitors), slow_cold_high (ss, 1.98 V, 0 °C, vref 1.23 V, high resistors and capacitors) and fast_hot (ff, 1.98 V, 70 °C, vref 1.17 V, low resistors and capacitors). A row marked with a temperature runs at that temperature at every corner, and the others at the corner's own temperature. Every bench of the macro simulates tfc_mirror, tfc_timing and tfc_comp extracted from their layout (capacitance only) and the other cells from their schematics with estimated wire loads. signoff labels such a figure "schematic", because not every cell is drawn.
+The figures below come from a clean-clone run of `.ci/run` (which runs `signoff run signoff/tfc.toml` with the model on its path) at commit 426a588 on 2026-12-23, with trim codes at mid range (8) unless the row says otherwise. The corners are tt (1.8 V, 37 °C, vref 1.2 V), slow_cold (ss, 1.62 V, 0 °C, vref 1.23 V, high resistors and capacitors), slow_cold_high (ss, 1.98 V, 0 °C, vref 1.23 V, high resistors and capacitors) and fast_hot (ff, 1.98 V, 70 °C, vref 1.17 V, low resistors and capacitors). A row marked with a temperature runs at that temperature at every corner, and the others at the corner's own temperature. Every bench of the macro simulates tfc_mirror, tfc_timing and tfc_comp extracted from their layout (capacitance only), the other cells from their schematics with estimated wire loads, and the routes between cells as estimated loads in tfc_top. signoff labels such a figure "schematic", because not every cell is drawn.
 
 | Row | Limit | tt | slow_cold | slow_cold_high | fast_hot | Source |
 |---|---|---|---|---|---|---|
-| comparator_delay, at 37 °C | ≤ 20 ns | 10.29 | 12.52 | 11.31 | 8.93 | comparator bench |
-| frequency, at 37 °C | 1.2 to 3 MHz | 1.913 | 1.489 | 1.492 | 2.511 | oscillator bench |
-| frequency_mismatch, at 37 °C, 10 seeds | mean ± 3σ inside 1.2 to 3 MHz | 1.670 to 2.087 | | | | oscillator bench |
-| sensitivity, at 37 °C | 0.8 to 1.5 %/°C | 1.014 | 1.017 | 1.013 | 1.015 | sensitivity bench |
-| supply_period, at 37 °C | ≤ 0.5 % | 0.010 | | | | supply bench |
-| wakeup | ≤ 20 µs (stretch 5) | 4.01 | 7.33 | 5.90 | 2.47 | wakeup bench |
-| active_power, at 37 °C | ≤ 120 µW | 108.8 | | | | power bench |
-| powerdown_current, at 37 °C | ≤ 50 nA | 8.00 | | | | power bench |
-| function_tt, at 0 and 70 °C | 1.0 to 3.5 MHz | 1.176 and 2.537 | | | | system bench |
+| comparator_delay, at 37 °C | ≤ 20 ns | 11.42 | 12.87 | 13.32 | 10.16 | comparator bench |
+| frequency, at 37 °C | 1.2 to 3 MHz | 1.893 | 1.476 | 1.479 | 2.481 | oscillator bench |
+| frequency_mismatch, at 37 °C, 10 seeds | mean ± 3σ inside 1.2 to 3 MHz | 1.542 to 2.153 | | | | oscillator bench |
+| sensitivity, at 37 °C | 0.8 to 1.5 %/°C | 1.007 | 1.011 | 1.007 | 1.008 | sensitivity bench |
+| supply_period, at 37 °C | ≤ 0.5 % | 0.028 | | | | supply bench |
+| wakeup | ≤ 20 µs (stretch 5) | 3.56 | 7.38 | 5.61 | 2.54 | wakeup bench |
+| active_power, at 37 °C | ≤ 120 µW | 109.4 | | | | power bench |
+| powerdown_current, at 37 °C | ≤ 50 nA | 8.08 | | | | power bench |
+| function_tt, at 0 and 70 °C | 1.0 to 3.5 MHz | 1.167 and 2.505 | | | | system bench |
 | function | ≤ 1 count | 0 | 0 | 0 | 0 | system bench |
 | core_stability | ≥ 45° | 83.2 | 93.6 | 87.5 | 78.1 | core_loop bench |
 | ctat_stability | ≥ 45° | 69.6 | 68.9 | 69.6 | 69.6 | ctat_loop bench |
-| startup | ≤ 20 µs | 1.60 | 3.20 | 2.66 | 0.86 | startup bench |
-| inaccuracy, 20 seeds at tt | ≤ 0.5 °C (stretch 0.2) | 0.041 worst seed | | | | model, `make model-seeds` |
-| model_agreement, at 37 °C | ≤ 1 % | 0.016 | 0.063 | 0.082 | 0.061 | model, `make temperature-sweep` |
-| logic_bench, logic_checks, logic_reset | 0 failures, ≥ 1000 checks, 0 unknowns | 0, 1241, 0 | | | | logic bench (Icarus) |
-| setup_slack, hold_slack, routing | ≥ 0 ns, ≥ 0 ns, 0 | 187.5 ns, 0.199 ns, 0 | | | | flow bench (OpenROAD, slow and fast corners, 5 % derate) |
+| startup | ≤ 20 µs | 1.30 | 2.25 | 1.87 | 1.00 | startup bench |
+| inaccuracy, 20 seeds at tt | ≤ 0.5 °C (stretch 0.2) | 0.136 worst seed (0.123 least) | | | | model bench, systematic error plus the 3σ frozen calibration error |
+| model_agreement, at 37 °C | ≤ 1 % | 0.058 | 0.051 | 0.054 | 0.056 | model bench |
+| logic_bench, logic_checks, logic_reset | 0 failures, ≥ 1000 checks, 0 unknowns | 0, 1295, 0 | | | | logic bench (Icarus) |
+| setup_slack, hold_slack, routing | ≥ 0 ns, ≥ 0 ns, 0 | 187.5 ns, 0.199 ns, 0 | | | | flow bench (OpenROAD, slow and fast corners, 5 % derate, clk_ref at 4 MHz) |
 
-Every binding row is met. The sign-off run above was made without the model on its path, so its model rows gave no value there. Their figures come from the recorded model runs on the same cells, and `.ci/run` runs them with the rest. The wake-up stretch goal of 5 µs is missed at slow_cold and slow_cold_high, where the CTAT loop settles slowly (design notes, "Wake-up at slow_cold and the CTAT loop"), and stays listed in `signoff/pending`. wakeup is the worse of a cold wake and a wake after 10 µs of power-down that followed a run, and powerdown_current the worse of the current before the first run and after a run. Every figure taken from a running clock requires its last ten periods to lie within 0.2 % of their mean.
+Every binding row is met, and the inaccuracy stretch of 0.2 °C too. The wake-up stretch goal of 5 µs is missed at slow_cold and slow_cold_high, where the CTAT loop settles slowly (design notes, "Wake-up at slow_cold and the CTAT loop"), and stays listed in `signoff/pending`. wakeup is the worse of a cold wake and a wake after 10 µs of power-down that followed a run, and powerdown_current the worse of the current before the first run and after a run. Every figure taken from a running clock requires its last ten periods to lie within 0.2 % of their mean. The system bench runs clk_ref at 4 MHz with blank_cycles 40 and a 50-cycle window, takes the window from the clk_ref edges, and counts the clk_out edges that the synchroniser admits. The model's agreement is 0.05 to 0.06 % because its ramp block leaves out the estimated routes of tfc_top.
 
-The drawn cells pass their own configurations (SIGNOFF PASS), each with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match and one row at the four corners:
+The drawn cells pass their own configurations (SIGNOFF PASS in the same run), each with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match and one row at the four corners:
 
 | Cell | Area | Row of its own configuration | Limit | tt | slow_cold | slow_cold_high | fast_hot |
 |---|---|---|---|---|---|---|---|
-| tfc_comp | 1294.2 µm² | comp_delay: delay at the design's ramp slope, with the tap mux, the switch drivers and 50 fF as load | ≤ 20 ns | 10.22 | 12.09 | 10.64 | 9.69 |
-| tfc_timing | 2358.9 µm² | vcap_load: capacitance on v_cap beyond C_T, from the ramps of the real mirror | ≤ 40 fF | 32.4 | 30.7 | 29.9 | 33.3 |
-| tfc_mirror | 2372.1 µm² | mirror_ratio: worst of the charge and discharge currents against 2 × I_tot, in each of 20 mismatch seeds | ≤ 9 % | 7.42 | 7.28 | 7.83 | 7.68 |
+| tfc_comp | 1225.8 µm² | comp_delay: delay at the design's ramp slope, with the tap mux, the switch drivers, the routes estimated in tfc_top and 50 fF as load | ≤ 20 ns | 11.40 | 12.65 | 11.61 | 11.74 |
+| tfc_timing | 2216.2 µm² | vcap_load: capacitance on v_cap beyond C_T, from the ramps of the extracted mirror, with tfc_comp extracted and the route to it | ≤ 40 fF | 35.1 | 33.7 | 33.1 | 35.6 |
+| tfc_mirror | 1917.9 µm² | mirror_ratio: worst of the charge and discharge currents against 2 × I_tot, in each of 20 mismatch seeds | ≤ 9 % | 4.78 | 5.61 | 5.06 | 5.48 |
 
-These rows come from `signoff run` on the three cell configurations at commit d72fe90 on 2026-12-23, run side by side as `.ci/run` runs them. The layout of the three cells is rendered in `doc/layout.png`, by `make layout`.
+The layout of the three cells is rendered in `doc/layout.png`, by `make layout`.
 
-The model also estimates the noise of a 5 ms reading from .noise spectra (0.046 °C rms at tt), the reading's sensitivity to vref (−0.077 °C per mV at tt) and the counts per °C of a 5 ms window (96.9 at tt), all from `make temperature-sweep`. The datasheet, `doc/datasheet.rst`, gives the design, the pins, the electrical characteristics over the corners, the conversion timing, wake-up, the trim procedure, the resolution, the reference and supply needs and the noise, and says what was not run.
+The model also estimates the noise of a 5 ms reading from .noise spectra (0.045 to 0.046 °C rms over the corners), the noise that a calibration point of 100 averaged conversions freezes into the part (0.023 °C rms), the reading's sensitivity to vref (−0.075 to −0.078 °C per mV) and to clk_ref (−0.99 °C per %), from the model bench at each corner. The counts per °C of a 5 ms window (96.9 at tt) come from the last `make temperature-sweep`, which was made before the model's supply curves. The datasheet, `doc/datasheet.rst`, gives the design, the pins, the electrical characteristics over the corners, the conversion timing, wake-up, the trim procedure, the resolution, the reference and supply needs and the noise, and says what was not run.
 
 ## Using it
 
@@ -63,7 +63,7 @@ Two commands are needed, from the project's root:
 | `make oscillator` | Main job: the oscillator and sensitivity benches at tt, printing freq_mhz and pct_per_c |
 | `make test` | Installs the Python requirements in build/venv and runs the tests of the project's own measurements |
 
-`signoff` is a tool the project needs: it runs every bench at every corner and holds each figure to the specification's rows (`signoff run signoff/tfc.toml`, or `make signoff`, with build/venv/bin on the path for the model). It must be installed on the machine, as must ngspice, Icarus, Yosys, OpenROAD and the sky130A kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists what is not met yet. `.ci/run` installs what it needs, runs the tests, draws the layout, runs `signoff run` on every configuration in `signoff/`, side by side, and prints the verdicts, the pending list and its wall time. On the 8-core machine of 2026-12-23 the macro's sign-off alone took 3779 s without its model rows, so `.ci/run` exceeds its 30-minute aim there (design notes, "Sign-off run time").
+`signoff` is a tool the project needs: it runs every bench at every corner and holds each figure to the specification's rows (`signoff run signoff/tfc.toml`, or `make signoff`, with build/venv/bin on the path for the model). It must be installed on the machine, as must ngspice, Icarus, Yosys, OpenROAD and the sky130A kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists what is not met yet. `.ci/run` installs what it needs, runs the tests, draws the layout, runs `signoff run` on every configuration in `signoff/`, side by side, and prints the verdicts, the pending list and its wall time. It also prints the wall time of every bench's runs. A clean-clone `.ci/run` at commit 426a588 took 4032 s on the 8-core machine of 2026-12-23 while other runs shared its cores, against an aim of 25 minutes (design notes, "Sign-off run time").
 
 Other targets:
 
@@ -72,7 +72,7 @@ Other targets:
 | `make layout` | Draws tfc_mirror, tfc_timing and tfc_comp into `build/gds/` with `layout/tfc_layout.py`, and renders `doc/layout.png` |
 | `make crossings` | The block benches at the crossings of the ranges (`benches/crossings.toml`) and at tt at 0 and 70 °C, recorded in `results/crossings.txt` |
 | `make mismatch` | 20 fixed mismatch seeds of oscillator, sensitivity, comparator, wakeup and offsets at tt, and of wakeup at slow_cold_high, every sample recorded in `results/mismatch.txt` |
-| `make trim-slowest` | The slowest trim pair (trim_r1 = 15, trim_r2 = 0) at 0 °C at slow_cold, recorded in `results/trim_slowest.txt` |
+| `make trim-slowest` | The slowest trim pins (trim_r1 = 15, trim_r2 = 0, decoded as 11 and 0) at 0 °C at slow_cold over 20 mismatch seeds, recorded in `results/trim_slowest.txt` |
 | `make trim-fastest` | The fastest trim pair (trim_r1 = 0, trim_r2 = 15) at 70 °C at fast_hot, recorded in `results/trim_fastest.txt` |
 | `make trim-sweep` | Frequency and sensitivity at 37 °C at tt for every code of each trim with the other at code 8, recorded in `results/trim_sweep.txt` |
 | `make temperature-sweep` | The transistor clock from 0 to 70 °C in 5 °C steps at the four corners beside the model's curve, recorded in `results/temperature_sweep.txt` |
@@ -82,6 +82,7 @@ Other targets:
 | `make wake-figure` | `doc/wakeup.png` for the datasheet, from the last `make wake-plots` |
 | `make logic` | The Icarus testbench and reset test of tfc_ctrl |
 | `make flow` | The stock OpenROAD flow of tfc_ctrl on sky130hd at the slow and fast corners |
+| `make run-times` | The wall time of every simulation of the last whole sign-off run, by bench |
 
 No row of the specification judges the recorded runs, so the whole sign-off does not run them.
 
@@ -92,7 +93,7 @@ No row of the specification judges the recorded runs, so the whole sign-off does
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vref | in | Bench reference, 1.2 V nominal, at most 6 µA, from a source of at most 100 Ω |
 | pd | in | Power-down, active high |
-| trim_r1[3:0] | in | R1 trim (sensitivity), ±16 % in 2 % steps, code 8 at mid range |
+| trim_r1[3:0] | in | R1 trim (sensitivity), ±16 % in 2 % steps, code 8 at mid range; codes 12 to 15 act as 8 to 11 while trim_r2 is 3 or less |
 | trim_r2[3:0] | in | R2 trim (level), ±16 % in 2 % steps, code 8 at mid range |
 | clk_out | out | Temperature clock, rail to rail, for the conversion logic and 50 fF |
 
@@ -107,7 +108,7 @@ No row of the specification judges the recorded runs, so the whole sign-off does
 | tfc_timing | C_T (four cap_mim_m3_1 units, about 2.14 pF) and the make-before-break steering of the charge and discharge currents (drawn) |
 | tfc_comp | nfet_01v8_lvt pair preamplifier with a 10 µA tail and pfet_01v8_lvt loads, push-pull gain stage, inverters and clock buffer (drawn) |
 | tfc_ladder | Six res_high_po units from vref with taps at 1/2 and 5/6, the tap mux and the power-down switch |
-| tfc_top | One instance of each, included by the benches |
+| tfc_top | One instance of each, with estimated wire loads on every net between cells for the floorplan stated in the netlist, included by the benches |
 | tfc_ctrl | Conversion logic in SystemVerilog (`rtl/tfc_ctrl.sv`): blanking, window and sample guard timed in clk_ref cycles, a Gray-coded counter in the clk_osc domain, synthesised for sky130_fd_sc_hd by `flow/run_flow.py` |
 
-The leaf cells are listed to sign-off in `signoff/tfc.toml`. tfc_core and tfc_top are parents and are included by the decks. The drawn cells have their layout key there, so every bench simulates them extracted, and each has its own configuration of kind analog (`signoff/tfc_comp.toml`, `signoff/tfc_timing.toml`, `signoff/tfc_mirror.toml`). Their schematics carry no estimated wire loads, which the extraction replaces. Design failures met on the way are in `doc/design_notes.rst`, and the review of the plan with the bench that covers each finding is in `doc/design_review.rst`.
+The leaf cells are listed to sign-off in `signoff/tfc.toml`. tfc_core and tfc_top are parents and are included by the decks. The drawn cells have their layout key there, so every bench simulates them extracted, and each has its own configuration of kind analog (`signoff/tfc_comp.toml`, `signoff/tfc_timing.toml`, `signoff/tfc_mirror.toml`). Their schematics carry no estimated wire loads, which the extraction replaces. The routes between cells are estimated in tfc_top until a top-level layout exists. Design failures met on the way are in `doc/design_notes.rst`, and the review of the plan with the bench that covers each finding is in `doc/design_review.rst`.
