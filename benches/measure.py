@@ -162,6 +162,22 @@ def phase_margin(frequency, loop_gain):
     return min(margins)
 
 
+def gain_margin(frequency, loop_gain):
+    """Margin below unity of the loop gain where its phase first reaches -180 deg, dB, and that frequency."""
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360 * np.round(phase[0] / 360)
+    if abs(phase[0]) > 90:
+        raise RecordError(f"the loop gain starts at {phase[0]:.0f} deg, so the loop is not negative feedback")
+    below = np.nonzero(phase <= -180)[0]
+    if len(below) == 0:
+        raise RecordError(f"the loop gain's phase stays above -180 deg up to {frequency[-1]:g} Hz")
+    k = below[0]
+    share = (phase[k - 1] + 180) / (phase[k - 1] - phase[k])
+    magnitude = np.log(np.abs(loop_gain[k - 1])) + share * np.log(np.abs(loop_gain[k] / loop_gain[k - 1]))
+    crossing = np.exp(np.log(frequency[k - 1]) + share * np.log(frequency[k] / frequency[k - 1]))
+    return -20 * magnitude / np.log(10), crossing
+
+
 def mean_over(time, value, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2 or time[inside][-1] - time[inside][0] < 0.5 * (stop - start):
@@ -257,7 +273,7 @@ def power(args):
 def loop(args):
     if len(args.records) % 2 or not args.records:
         raise RecordError("loop takes pairs of records: the voltage test, then the current test, for each code")
-    margins = []
+    margins, gains = [], []
     for voltage_path, current_path in zip(args.records[0::2], args.records[1::2]):
         frequency, (driver, gate) = read_spectrum(voltage_path, 2)
         current_frequency, (probe_current,) = read_spectrum(current_path, 1)
@@ -268,7 +284,14 @@ def loop(args):
         print(f"{voltage_path}: dc loop gain {20 * np.log10(abs(loop_gain[0])):.1f} dB, "
               f"unity at {crossing / 1e3:.4g} kHz, phase margin {margin:.1f} deg", file=sys.stderr)
         margins.append(margin)
-    return {"phase_margin_deg": min(margins)}
+        if args.gain_margin:
+            decibels, turn = gain_margin(frequency, loop_gain)
+            print(f"{voltage_path}: gain margin {decibels:.1f} dB at {turn / 1e3:.4g} kHz", file=sys.stderr)
+            gains.append(decibels)
+    figures = {"phase_margin_deg": min(margins)}
+    if args.gain_margin:
+        figures["gain_margin_db"] = min(gains)
+    return figures
 
 
 VCD_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
@@ -498,6 +521,7 @@ def parser():
 
     command = commands.add_parser("loop")
     command.add_argument("records", nargs="+", help="voltage test and current test of each trim code, in pairs")
+    command.add_argument("--gain-margin", action="store_true", help="also print the worst gain margin, dB")
     command.set_defaults(run=loop)
 
     command = commands.add_parser("power")

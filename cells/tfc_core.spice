@@ -294,10 +294,25 @@ xs2sw4_0_lp s2m3_0 t2_3 sense2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.48
 xs2sw4_0_hn s2m3_1 t2_3 sense2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xs2sw4_0_hp s2m3_1 t2_3_b sense2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
+* q1 replica of the r1 tap path
+* sense1 carries the positive feedback of the core and qa the negative. the tap mux's on-resistance
+* with ota1's pair capacitance put a pole on sense1 alone, above which the net feedback turned
+* positive and the core loop rang near 2 mhz at slow_cold. four always-on gates of the mux's size
+* give qa the same pole, so both inputs roll off together.
+xq1rep1_n qa vdd q1rep1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xq1rep1_p qa vss q1rep1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xq1rep2_n q1rep1 vdd q1rep2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xq1rep2_p q1rep1 vss q1rep2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xq1rep3_n q1rep2 vdd q1rep3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xq1rep3_p q1rep2 vss q1rep3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xq1rep4_n q1rep3 vdd qa_sense vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xq1rep4_p q1rep3 vss qa_sense vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+
 * error amplifiers
 * ota2 gets the larger capacitor, because the ctat loop has up to eighteen times the core loop's gain.
-* each nulling resistor is set against its loop, and a longer one lifts the gain above the zero over unity
-xota1 vdd vss sense1 qa g1o pbias pbias pd pdb tfc_ota cside=35 rlength=80
+* ota1's nulling resistor is short, because above its zero the amplifier's gain levels off at about
+* g_m1 r_z and held the core loop near unity up to the mux pole
+xota1 vdd vss sense1 qa_sense g1o pbias pbias pd pdb tfc_ota cside=35 rlength=5
 xota2 vdd vss sense2 qb g3o pbias pbias pd pdb tfc_ota cside=70 rlength=70
 
 * ctat branch
@@ -328,6 +343,7 @@ cw_itot itot vss 5f
 cw_icomp icomp vss 5f
 cw_nc nc vss 2f
 cw_sense1 sense1 vss 2f
+cw_qa_sense qa_sense vss 2f
 cw_sense2 sense2 vss 2f
 cw_r1b1 r1b1 vss 2f
 cw_r1b2 r1b2 vss 2f

@@ -96,6 +96,8 @@ Wake-up at slow_cold and the CTAT loop
 
 With the larger Miller capacitors that the offset fix needs (2.45 pF in OTA1 and 9.8 pF in OTA2), wake-up at slow_cold grew from 3.6 to about 7.3 µs, which still meets the 20 µs row but misses the 5 µs stretch goal. The plots of that corner show the core loop settled within 2.5 µs of pd falling, and the rest spent by the CTAT loop, whose R2 tap rises from 0.27 to 0.7 V over about 3 µs. At ss and 0 °C, M3 runs in strong inversion with about 1.15 V of gate drive, so g_m3·R2 is near 2 rather than the 18 of weak inversion at tt, and the loop's crossover, and with it its settling, is several times slower there than at the other corners. A smaller OTA2 capacitor (a 50 µm side) brought ctat_loop to 41° at every corner, so it was not kept. The same plots showed I_tot ringing at about 1.8 MHz for three cycles after the overcurrent that the reconnected Miller capacitors cause, losing about half its amplitude each cycle, and gone before the clock's first edge. In the last ``make wake-plots`` run, with the comparator at a 10 µA tail, I_tot at slow_cold and 0 °C rings at about 1.9 MHz with peaks 1.8, 1.3, 0.8 and 0.3 times its settled value above it, so it settles about 2.5 µs after pd falls, and the clock's first edge comes 1.6 µs after pd falls, during the last two cycles. The wake-up bench waits for eight periods within 0.2 % of each other, so this ringing is inside the wake-up figure. Degenerating M3 and its copy with matched resistors would make g_m3·R2 nearly equal over the corners and let OTA2 use a smaller capacitor. That change has not been made.
 
+The ringing was the core loop's, and most of the time at slow_cold went to it. With the replica of the R1 tap path on OTA1's other input and its shorter nulling resistor (section "Core loop ringing behind the R1 tap mux") the wakeup bench gives 3.45 µs at tt, 4.67 µs at slow_cold, 3.49 µs at slow_cold_high and 2.80 µs at fast_hot (``signoff sim signoff/tfc.toml wakeup`` at each corner), against 3.56, 7.38, 5.61 and 2.54 µs before, so the stretch goal is met at the four locked corners. The wake plots of slow_cold at 0 °C (``signoff sim benches/probes.toml wake_nodes --schematic --corner slow_cold --at temp=0``) show one kick in each wake and no ringing of I_tot. After the cold wake I_tot overshoots to about four times its settled value and falls smoothly as the R2 tap climbs from 0.3 to 0.7 V over about 3 µs, so the CTAT loop now sets the tail. After a run the overshoot reaches about ten times for about 1.5 µs and the clock's first periods are short, and I_tot is settled about 3 µs after pd falls. M3 was not degenerated.
+
 Comparator slowed by the wiring on decide
 -----------------------------------------
 
@@ -161,7 +163,16 @@ Trim pairs that stop the clock
 
 The slowest trim pins, trim_r1 = 15 with trim_r2 = 0, take (R1 + R2)/R1 down to about 16. At slow_cold and 0 °C that is barely above V_BE/V_PTAT, so I_tot is a small difference of two large terms and OTA1's offset, multiplied by (R1 + R2)/R1, decides whether the clock runs. Mismatch seeds of that pair gave a clock of 0.022 MHz and a repeating three-period pattern (design review, case R24), although the nominal circuit ran at 0.163 MHz. The frequency at 0 °C scales as (K V_PTAT − V_BE)/R2. Fitting the nominal record of that pair against code 8 puts V_BE/V_PTAT near 15.3, so a pair with K of about 17.4 keeps 2.1 V_PTAT of headroom, against the 0.9 V_PTAT that a 3σ offset of OTA1 (0.86 mV σ) takes at that K.
 
-The trim decoder in tfc_core now clears bit 2 of trim_r1 whenever trim_r1 is 12 or more and trim_r2 is 3 or less (a three-input NAND and a two-input NAND ahead of the R1 tap mux), so those 48 pin settings act as trim_r1 − 4. The slowest decoded pair is trim_r1 = 11 with trim_r2 = 0 (K about 17.4). The nominal circuit runs there at 0.355 MHz at slow_cold and 0 °C (``signoff sim`` of that pair before the decoder changed, one run). ``make trim-slowest`` drives the pins 15 and 0 over 20 mismatch seeds, so it checks the decoder and the slowest pair at once. Over the 20 seeds (``results/trim_slowest.txt``) 19 settle within 0.2 % at 0.191 to 0.594 MHz, so the clock stays above the 0.136 MHz that the 24-cycle guard covers and the guard stays at 24 cycles. Seed 17 does not settle. It runs in a stable period-two pattern of 2.113 and 2.027 µs (0.48 MHz), 2.1 % either side of its mean, and an earlier run of the same seed on a netlist that mixed old and new cells alternated 1.97 and 2.17 µs with a 3 ns double edge on clk_out at every other decision. The same deck run by plain ngspice, without the compatibility mode that signoff sets, settles at 3.067 µs with no double edge, so the seed sits on a boundary between two modes of the loop that the simulator's settings decide. The cause is not found. The decoder is the first recorded attempt. A tighter limit on the pairs, which keeps (R1 + R2)/R1 further from V_BE/V_PTAT at 0 °C, is the next, and the miss stays listed in ``signoff/pending``.
+The trim decoder in tfc_core now clears bit 2 of trim_r1 whenever trim_r1 is 12 or more and trim_r2 is 3 or less (a three-input NAND and a two-input NAND ahead of the R1 tap mux), so those 48 pin settings act as trim_r1 − 4. The slowest decoded pair is trim_r1 = 11 with trim_r2 = 0 (K about 17.4). The nominal circuit runs there at 0.355 MHz at slow_cold and 0 °C (``signoff sim`` of that pair before the decoder changed, one run). ``make trim-slowest`` drives the pins 15 and 0 over 20 mismatch seeds, so it checks the decoder and the slowest pair at once. Over the 20 seeds (``results/trim_slowest.txt``, ``make trim-slowest JOBS=3``) every seed settles within 0.2 % at 0.164 to 0.570 MHz, so the clock stays above the 0.136 MHz that the 24-cycle guard covers and the guard stays at 24 cycles. In the first record of that pair seed 17 did not settle. It ran in a stable period-two pattern of 2.113 and 2.027 µs (0.48 MHz), 2.1 % either side of its mean. The cause was the core loop, which oscillated by itself near 2 MHz in that seed (section "Core loop ringing behind the R1 tap mux"). The decoder was the first attempt, and the replica of the tap path with OTA1's shorter nulling resistor the second. The added devices change the order in which the seeds draw their mismatch, so a seed of the new record is not the same sample as the seed of that number before. The sample that failed was therefore not run again as such. Over the same 20 seeds the core loop deck gives the margins that the next section states.
+
+Core loop ringing behind the R1 tap mux
+---------------------------------------
+
+With seed 17 at slow_cold and 0 °C the slowest pair ran in a period-two pattern. The internal nodes of that run showed gate_p swinging 110 mV at about 1.9 MHz for the whole 100 µs record, with qa and I_tot following and gate_c quiet. The relaxation oscillator only beat against that tone. The core loop deck of the same seed, with trim_r2 at 0, gave a phase margin of 0.6° at trim_r1 code 8 and −14° at code 15 (decoded 11), against 101° and 105° without mismatch. Holding gate_c or pbias with a large capacitor changed nothing, so neither the CTAT loop nor the bias was involved.
+
+The loop gain had a shelf near unity from about 200 kHz to 1.5 MHz and then lost 100° of phase within an octave near 2 MHz. Two things made it. sense1 carries the core's positive feedback (R1 plus Q2) and qa the negative (Q1), and sense1 reaches OTA1 through four levels of transmission gates, which are weak near 0.76 V at slow_cold, into about 2.6 pF of input pair. That pole sat on the positive path alone, so above it the net feedback of the core turned positive. OTA1's 80 µm nulling resistor also levelled its gain off at about g_m1 R_z above its zero, which kept the loop near unity up to that pole. Without mismatch the gain margin at slow_cold was only 7 to 11 dB. Over 20 seeds of that deck at slow_cold with trim_r2 at 0 (copies of the core_loop deck that signoff wrote for slow_cold, each seed and trim_r2 set by hand and run by ngspice under signoff's start-up file), seeds 2, 6, 11, 15 and 17 crossed unity near the resonance (phase margins 0.6 to 64°, gain margins −0.3 to 5 dB), although every seed met the 45° row at the codes of the core_loop bench. A larger Miller capacitor did not help, because the gain near 2 MHz did not pass through it.
+
+OTA1's other input now takes qa through four always-on gates of the mux's size, so both inputs see the same pole and roll off together, and the nulling resistor is 5 µm. ``make loop-margins`` (``signoff sim benches/sweeps.toml core_loop_trim --corner slow_cold --samples 20``, in ``results/loop_margins.txt``) then gives phase margins of 65.0 to 82.5° and gain margins of 7.0 to 15.9 dB over the 20 seeds at trim_r1 codes 0, 8 and 15 with trim_r2 at 0. An added 14 kΩ in series with the replica, for R1's part of the source impedance on sense1, raised the two worst seeds by less than 1 dB and was left out. The core_loop row now gives 59.9° (fast_hot) to 73.1° (slow_cold) and ctat_loop 68.9 to 69.5° (``signoff sim signoff/tfc.toml core_loop ctat_loop`` at the four corners), against 78.1° and 68.9° before. The phase-margin row alone did not show the fault, so the gain margin is printed by the loop measure on request and recorded by that target.
 
 Surge on a wake after a run at slow_cold_high
 ---------------------------------------------

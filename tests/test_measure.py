@@ -343,6 +343,50 @@ def test_loop_margin_takes_a_later_crossing_through_a_resonance(tmp_path):
     assert figures["phase_margin_deg"] < 0
 
 
+def three_pole(frequency, dc_gain):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / 100.0) * (1 + s / 1e6) ** 2)
+
+
+def exact_gain_margin(loop_gain_of):
+    fine = np.logspace(0, 9, 200001)
+    loop_gain = loop_gain_of(fine)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    k = np.nonzero(phase <= -180)[0][0]
+    return -20 * np.log10(abs(loop_gain[k]))
+
+
+def test_loop_gain_margin_of_a_known_three_pole_loop(tmp_path):
+    frequency = np.logspace(1, 8, 281)
+    records = probe_records(tmp_path, "a", three_pole(frequency, 4e3), frequency)
+    expected = exact_gain_margin(lambda f: three_pole(f, 4e3) * 1e3 / (1 + 1e3))
+    code, figures, error = run("loop", records[0], records[1], "--gain-margin")
+    assert code == 0, error
+    assert figures["gain_margin_db"] == pytest.approx(expected, abs=0.1)
+    assert 12 < expected < 16
+    assert "phase_margin_deg" in figures
+
+
+def test_loop_gain_margin_falls_by_6_db_when_the_gain_doubles_and_takes_the_worst_code(tmp_path):
+    frequency = np.logspace(1, 8, 281)
+    good = probe_records(tmp_path, "good", three_pole(frequency, 4e3), frequency)
+    bad = probe_records(tmp_path, "bad", three_pole(frequency, 8e3), frequency)
+    _, first, _ = run("loop", *good[:2], *bad[:2], "--gain-margin")
+    _, second, _ = run("loop", *bad[:2], *good[:2], "--gain-margin")
+    _, alone, _ = run("loop", *good[:2], "--gain-margin")
+    assert first["gain_margin_db"] == second["gain_margin_db"]
+    assert alone["gain_margin_db"] - first["gain_margin_db"] == pytest.approx(20 * np.log10(2), abs=0.1)
+
+
+def test_loop_gain_margin_without_a_phase_crossing_fails(tmp_path):
+    frequency = np.logspace(1, 8, 141)
+    records = probe_records(tmp_path, "a", two_pole(frequency, 1e4, 100.0, 1e9), frequency)
+    code, figures, error = run("loop", records[0], records[1])
+    assert code == 0, error
+    code, figures, error = run("loop", records[0], records[1], "--gain-margin")
+    assert code == 1 and not figures and "-180" in error
+
+
 def test_loop_with_positive_feedback_or_no_crossing_fails(tmp_path):
     frequency = np.logspace(1, 8, 141)
     positive = probe_records(tmp_path, "p", -two_pole(frequency, 1e4, 100.0, 1e6), frequency)

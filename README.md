@@ -73,6 +73,7 @@ Other targets:
 | `make crossings` | The block benches at the crossings of the ranges (`benches/crossings.toml`) and at tt at 0 and 70 °C, recorded in `results/crossings.txt` |
 | `make mismatch` | 20 fixed mismatch seeds of oscillator, sensitivity, comparator, wakeup and offsets at tt, and of wakeup at slow_cold_high, every sample recorded in `results/mismatch.txt` |
 | `make trim-slowest` | The slowest trim pins (trim_r1 = 15, trim_r2 = 0, decoded as 11 and 0) at 0 °C at slow_cold over 20 mismatch seeds, recorded in `results/trim_slowest.txt` |
+| `make loop-margins` | Phase and gain margins of the core loop at slow_cold with trim_r2 at 0 (trim_r1 codes 0, 8 and 15) over 20 mismatch seeds, recorded in `results/loop_margins.txt` |
 | `make trim-fastest` | The fastest trim pair (trim_r1 = 0, trim_r2 = 15) at 70 °C at fast_hot, recorded in `results/trim_fastest.txt` |
 | `make trim-sweep` | Frequency and sensitivity at 37 °C at tt for every code of each trim with the other at code 8, recorded in `results/trim_sweep.txt` |
 | `make temperature-sweep` | The transistor clock from 0 to 70 °C in 5 °C steps at the four corners beside the model's curve, recorded in `results/temperature_sweep.txt` |
