@@ -3,7 +3,7 @@ CONFIG := signoff/tfc.toml
 
 VENV := build/venv
 
-.PHONY: all oscillator test signoff run-times sim-% trim-slowest trim-slowest-table trim-fastest trim-sweep layout crossings crossings-table mismatch wake-plots wake-figure logic flow temperature-sweep model-seeds model-plots lock clean
+.PHONY: all oscillator test resistor-law signoff run-times sim-% trim-slowest trim-slowest-table trim-fastest trim-sweep layout crossings crossings-table mismatch wake-plots wake-figure logic flow temperature-sweep model-seeds model-plots lock clean
 
 all: oscillator
 
@@ -142,7 +142,7 @@ wake-figure: $(VENV)/installed
 # one signoff sim makes both, so the transistors and the model share one netlist of the cells
 comma := ,
 SWEEP_CORNERS := tt,slow_cold,slow_cold_high,fast_hot
-SWEEP_TEMPS := 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70
+SWEEP_TEMPS := 0 5 10 15 20 25 30 32 35 40 42 45 50 55 60 65 70
 MODEL_PATH := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
 temperature-sweep: $(VENV)/installed
@@ -166,6 +166,24 @@ temperature-sweep: $(VENV)/installed
 	  echo "# signoff sim"; cat build/temperature_sweep/run.log; } > results/temperature_sweep.txt; \
 	exit $$status
 
+# fitted laws of r1 and r2 and the curvature of i_tot from core operating points at the four corners, recorded
+LAW_RESULT ?= results/resistor_law.txt
+LAW_NOTE ?= cells of this commit
+
+resistor-law: $(VENV)/installed
+	mkdir -p build/resistor_law results
+	status=0; \
+	signoff sim benches/sweeps.toml resistor_law --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/resistor_law/run > build/resistor_law/run.log 2>&1 || status=$$?; \
+	$(VENV)/bin/python -m model.law build/resistor_law/run --corners $(subst $(comma), ,$(SWEEP_CORNERS)) \
+	  > build/resistor_law/table.txt 2>&1 || status=1; \
+	{ echo "# make resistor-law: signoff sim benches/sweeps.toml resistor_law --corner $(SWEEP_CORNERS) --samples 0"; \
+	  echo "# $(LAW_NOTE), mid trim codes, schematic core, exit status $$status"; \
+	  echo "# tc1 and tc2 fitted around 37 C over 0 to 70 C; i_tot error is the reading error after the"; \
+	  echo "# 32/42 C fit if the clock followed i_tot alone"; \
+	  echo; cat build/resistor_law/table.txt; } > $(LAW_RESULT); \
+	exit $$status
+
 # the model over 20 mismatch seeds at tt, every seed recorded
 model-seeds: $(VENV)/installed
 	mkdir -p build/model_seeds results
@@ -178,7 +196,7 @@ model-seeds: $(VENV)/installed
 	  cat build/model_seeds/run.log; echo; cat build/model_seeds/table.err; cat build/model_seeds/table.txt; } > results/model_seeds.txt; \
 	exit $$status
 
-# doc/temperature_sweep.png and doc/model_seeds.png from the two records above
+# doc/temperature_sweep.png, doc/temperature_error.png and doc/model_seeds.png from the two records above
 model-plots: $(VENV)/installed
 	$(VENV)/bin/python -m model.plots results/temperature_sweep.txt results/model_seeds.txt doc
 

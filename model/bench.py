@@ -558,12 +558,16 @@ def run(corner, sweep_temps=()):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--span", choices=["trim", "wide"], default="trim",
-                        help="temperatures of the oscillator blocks: 30 to 45 C, or 0 to 70 C for whole curves")
+    parser.add_argument("--span", choices=["trim", "wide"], default="wide",
+                        help="temperatures of the oscillator blocks: 0 to 70 C for whole curves, or 30 to 45 C")
     parser.add_argument("--sweep", type=float, nargs=3, metavar=("FROM", "TO", "STEP"),
                         help="also run the macro on transistors over these temperatures, C")
     args = parser.parse_args(argv)
-    temps = () if args.sweep is None else np.arange(args.sweep[0], args.sweep[1] + args.sweep[2] / 2, args.sweep[2])
+    temps = ()
+    if args.sweep is not None:
+        # the sweep also runs at the calibration temperatures, through which its own fit goes
+        temps = np.arange(args.sweep[0], args.sweep[1] + args.sweep[2] / 2, args.sweep[2])
+        temps = np.array(sorted(set(np.round(temps, 6)) | set(eq.CALIBRATION_C)))
     try:
         corner = Corner(os.environ, args.span)
         figures = run(corner, temps)

@@ -1,4 +1,5 @@
-"""Table of the transistor clock against temperature at each corner, beside the model's curve."""
+"""Table of the transistor clock against temperature at each corner, beside the model's curve,
+with the reading error that each leaves after the two-point fit."""
 
 import argparse
 import sys
@@ -6,8 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
+from . import equations as eq
 from .records import RecordError, last_words
 
+# systematic error after the fit over 0 to 70 C that the design aims at with curv low
+SWEEP_LIMIT_C = 0.3
 
 
 def corner_sweep(run, corner, bench="model_span"):
@@ -38,12 +42,56 @@ def corner_sweep(run, corner, bench="model_span"):
     return points, ""
 
 
+def errors_after_fit(temps, mhz, calibration=eq.CALIBRATION_C):
+    """Reading minus true temperature at each point of one record, after the two-point fit
+    through its own points at the calibration temperatures."""
+    temps = np.asarray(temps, dtype=float)
+    mhz = np.asarray(mhz, dtype=float)
+    if temps.shape != mhz.shape or temps.size == 0:
+        raise RecordError("a record needs one clock for each temperature")
+    if not np.all(np.isfinite(temps)) or not np.all(np.isfinite(mhz)) or np.any(mhz <= 0):
+        raise RecordError("a clock of the record is missing, not finite or not positive")
+    points = []
+    for temp in calibration:
+        chosen = np.nonzero(np.abs(temps - temp) < 1e-9)[0]
+        if len(chosen) != 1:
+            raise RecordError(f"the record has {len(chosen)} points at {temp:g} C, where the fit needs one")
+        points.append(mhz[chosen[0]])
+    try:
+        offset, slope = eq.two_point_fit(*points, temps=calibration)
+    except ValueError as error:
+        raise RecordError(str(error)) from None
+    return offset + slope * mhz - temps
+
+
+def corner_errors(points, temps):
+    """Errors after the fit of the transistors and of the model at each temperature of one corner,
+    None where a column cannot be fitted, with the reason."""
+    result = {}
+    for column, name in ((0, "transistors"), (1, "model")):
+        known = [temp for temp in temps if float(temp) in points and points[float(temp)][column] is not None]
+        values = [points[float(temp)][column] for temp in known]
+        try:
+            errors = errors_after_fit(known, values)
+            result[name] = (dict(zip((float(temp) for temp in known), errors)), "")
+        except RecordError as error:
+            result[name] = (None, f"{name}: {error}")
+    return result
+
+
 def table(run, corners, temps):
-    """Lines of the table and the number of failed points."""
-    lines = [f"{'corner':<15} {'temp_c':>6} {'transistor_mhz':>14} {'model_mhz':>10} {'model_minus_transistor_pct':>27}"]
+    """Lines of the table, the summary lines of the error after the fit, and the number of failed
+    points and missed corners."""
+    lines = [f"{'corner':<15} {'temp_c':>6} {'transistor_mhz':>14} {'model_mhz':>10} {'model_minus_transistor_pct':>27}"
+             f" {'transistor_error_c':>18} {'model_error_c':>13}"]
+    summary = [f"# error after the fit at {eq.CALIBRATION_C[0]:g} and {eq.CALIBRATION_C[1]:g} C over "
+               f"{min(temps):g} to {max(temps):g} C, aim {SWEEP_LIMIT_C:g} C at every corner",
+               f"{'corner':<15} {'source':<12} {'worst_c':>8} {'at_c':>5} {'at_0_c':>7} {'at_70_c':>8}  verdict"]
     failures = 0
     for corner in corners:
         points, reason = corner_sweep(run, corner)
+        errors = corner_errors(points, temps) if points is not None else {
+            "transistors": (None, reason), "model": (None, reason)}
         for temp in temps:
             if points is None:
                 transistor, model, why = None, None, reason
@@ -56,11 +104,30 @@ def table(run, corners, temps):
             transistor_text = "failed" if transistor is None else f"{transistor:.5f}"
             model_text = "failed" if model is None else f"{model:.5f}"
             difference = "-" if transistor is None or model is None else f"{100 * (model / transistor - 1):.3f}"
-            line = f"{corner:<15} {temp:>6g} {transistor_text:>14} {model_text:>10} {difference:>27}"
+            error_texts = []
+            for name in ("transistors", "model"):
+                values = errors[name][0]
+                error_texts.append("-" if values is None or float(temp) not in values else f"{values[float(temp)]:.3f}")
+            line = (f"{corner:<15} {temp:>6g} {transistor_text:>14} {model_text:>10} {difference:>27}"
+                    f" {error_texts[0]:>18} {error_texts[1]:>13}")
             if why:
                 line += f"  # {why}"
             lines.append(line)
-    return lines, failures
+        for name in ("transistors", "model"):
+            values, why = errors[name]
+            if values is None:
+                failures += 1
+                summary.append(f"{corner:<15} {name:<12} {'-':>8} {'-':>5} {'-':>7} {'-':>8}  failed: {why}")
+                continue
+            at = max(values, key=lambda temp: abs(values[temp]))
+            ends = [f"{values[temp]:.3f}" if temp in values else "-" for temp in (0.0, 70.0)]
+            verdict = "met" if abs(values[at]) <= SWEEP_LIMIT_C else "missed"
+            if verdict == "missed" or "-" in ends:
+                failures += 1
+            if "-" in ends:
+                verdict += ", an end of the range is missing"
+            summary.append(f"{corner:<15} {name:<12} {values[at]:>8.3f} {at:>5g} {ends[0]:>7} {ends[1]:>8}  {verdict}")
+    return lines, summary, failures
 
 
 def read_table(path):
@@ -79,7 +146,7 @@ def read_table(path):
             if line.strip():
                 continue
             break
-        if len(fields) != 5:
+        if len(fields) != 7:
             raise RecordError(f"{path}: garbled row {line!r}")
         try:
             temp, transistor, model = float(fields[1]), float(fields[2]), float(fields[3])
@@ -100,13 +167,15 @@ def main(argv=None):
     parser.add_argument("--temps", nargs="+", type=float, required=True)
     args = parser.parse_args(argv)
     try:
-        lines, failures = table(args.run, args.corners, args.temps)
+        lines, summary, failures = table(args.run, args.corners, args.temps)
     except RecordError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
+    print()
+    print("\n".join(summary))
     if failures:
-        print(f"sweep: {failures} points failed", file=sys.stderr)
+        print(f"sweep: {failures} points or corners failed or missed the aim", file=sys.stderr)
         return 1
     return 0
 

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import equations as eq  # noqa: E402
-from model import noise  # noqa: E402
+from model import law, noise  # noqa: E402
 from model.ramp import analyse  # noqa: E402
 from model.records import RecordError, check_log, read_named, read_rows  # noqa: E402
 
@@ -447,14 +447,18 @@ def sweep_run(tmp_path):
 
 
 def test_sweep_table_compares_the_model_with_the_transistors(tmp_path):
-    lines, failures = sweep.table(sweep_run(tmp_path), ["tt"], [0, 5])
-    assert failures == 1
+    lines, summary, failures = sweep.table(sweep_run(tmp_path), ["tt"], [0, 5])
+    # one failed point, and neither column has its calibration points
+    assert failures == 3
     first = lines[1].split()
     assert first[:4] == ["tt", "0", "1.14500", "1.15000"]
     assert float(first[4]) == pytest.approx(100 * (1.15 / 1.145 - 1), abs=1e-3)
+    assert first[5:7] == ["-", "-"]
     assert "failed" in lines[2] and "0.9 %" in lines[2]
+    assert all("failed" in line and "32 C" in line for line in summary[2:])
     path = tmp_path / "table.txt"
-    path.write_text("# make temperature-sweep\n\n" + "\n".join(lines) + "\n\nsweep: 1 points failed\n")
+    path.write_text("# make temperature-sweep\n\n" + "\n".join(lines) + "\n\n" + "\n".join(summary)
+                    + "\nsweep: 3 points or corners failed or missed the aim\n")
     temps, transistor, model_mhz = sweep.read_table(path)["tt"]
     assert temps.tolist() == [0.0] and transistor.tolist() == [1.145] and model_mhz.tolist() == [1.15]
 
@@ -462,10 +466,72 @@ def test_sweep_table_compares_the_model_with_the_transistors(tmp_path):
 def test_sweep_table_lists_missing_runs_and_points(tmp_path):
     with pytest.raises(RecordError):
         sweep.table(tmp_path / "none", ["tt"], [0])
-    lines, failures = sweep.table(sweep_run(tmp_path), ["tt", "fast_hot", "slow_cold"], [0, 10])
-    assert failures == 5
+    lines, summary, failures = sweep.table(sweep_run(tmp_path), ["tt", "fast_hot", "slow_cold"], [0, 10])
+    assert failures == 5 + 6
     assert "not in the sweep" in lines[2]
     assert "ngspice exited 1" in lines[3] and "no run" in lines[5]
+    assert "ngspice exited 1" in summary[4] and "no run" in summary[6]
+
+
+def line_mhz(temp):
+    return 1.9 * (1 + 0.01 * (np.asarray(temp, dtype=float) - 37))
+
+
+SWEEP_TEMPS = np.arange(0.0, 70.5, 5.0).tolist() + [32.0, 42.0]
+
+
+def test_a_linear_clock_reads_without_error_after_the_fit():
+    errors = sweep.errors_after_fit(SWEEP_TEMPS, line_mhz(SWEEP_TEMPS))
+    assert np.max(np.abs(errors)) < 1e-9
+
+
+@pytest.mark.parametrize("curvature", [-7.5e-6, 2e-6])
+def test_a_known_parabola_gives_its_known_error_after_the_fit(curvature):
+    # f = f37 (1 + s d + c d^2) with d = T - 37, fitted at 32 and 42 C: the line through both points
+    # has the slope f37 s, so the reading is off by c (d^2 - 25) / s, at 0 C by 1344 c / s
+    temps = np.array(SWEEP_TEMPS)
+    delta = temps - 37
+    mhz = 1.9 * (1 + 0.01 * delta + curvature * delta ** 2)
+    errors = sweep.errors_after_fit(temps, mhz)
+    assert errors[temps == 0.0][0] == pytest.approx(1344 * curvature / 0.01, rel=1e-9)
+    assert errors[temps == 70.0][0] == pytest.approx(1064 * curvature / 0.01, rel=1e-9)
+    assert np.max(np.abs(errors)) == pytest.approx(abs(1344 * curvature / 0.01), rel=1e-9)
+    assert np.abs(errors[(temps == 32.0) | (temps == 42.0)]).max() < 1e-9
+
+
+@pytest.mark.parametrize("temps, mhz", [([0, 32, 70], [1.2, 1.8, 2.5]), ([0, 32, 42, 42], [1.2, 1.8, 2.0, 2.0]),
+                                        ([0, 32, 42], [1.2, 1.8, float("nan")]), ([0, 32, 42], [1.2, 1.8, -2.0]),
+                                        ([0, 32, 42], [1.2, 1.8, 1.8]), ([0, 32, 42], [1.2, 1.8])])
+def test_a_record_that_cannot_be_fitted_fails(temps, mhz):
+    with pytest.raises(RecordError):
+        sweep.errors_after_fit(temps, mhz)
+
+
+def bent_run(tmp_path, cold_miss, hot_miss):
+    """Transistor clocks on a line but off by cold_miss at 0 C and hot_miss at 70 C, in units of
+    the line's change a degree, and a model on the line."""
+    lines = ["# temp_c transistor_mhz model_mhz"]
+    for temp in (0.0, 32.0, 42.0, 70.0):
+        miss = {0.0: cold_miss, 70.0: hot_miss}.get(temp, 0.0)
+        lines.append(f"{temp:g} {line_mhz(temp) + miss * 0.019:.6f} {line_mhz(temp):.6f}")
+    write(tmp_path / "spec/model_span/tt/sweep.txt", "\n".join(lines) + "\n")
+    return sweep.table(tmp_path, ["tt"], [0, 32, 42, 70])
+
+
+@pytest.mark.parametrize("cold_miss, hot_miss, worst, at", [(0.2, -0.4, -0.4, 70), (-0.4, 0.2, -0.4, 0),
+                                                            (0.1, 0.25, 0.25, 70), (0.25, 0.1, 0.25, 0)])
+def test_the_worst_error_after_the_fit_in_either_order(tmp_path, cold_miss, hot_miss, worst, at):
+    lines, summary, failures = bent_run(tmp_path, cold_miss, hot_miss)
+    transistors = summary[2].split()
+    assert transistors[:2] == ["tt", "transistors"]
+    assert float(transistors[2]) == pytest.approx(worst, abs=1e-3) and float(transistors[3]) == at
+    assert float(transistors[4]) == pytest.approx(cold_miss, abs=1e-3)
+    assert float(transistors[5]) == pytest.approx(hot_miss, abs=1e-3)
+    missed = abs(worst) > sweep.SWEEP_LIMIT_C
+    assert transistors[6] == ("missed" if missed else "met")
+    assert summary[3].split()[1:3] == ["model", "0.000"] and summary[3].split()[6] == "met"
+    assert failures == int(missed)
+    assert float(lines[1].split()[5]) == pytest.approx(cold_miss, abs=1e-3)
 
 
 def test_a_garbled_sweep_record_fails(tmp_path):
@@ -476,7 +542,8 @@ def test_a_garbled_sweep_record_fails(tmp_path):
 
 def test_a_garbled_sweep_table_fails(tmp_path):
     path = tmp_path / "table.txt"
-    for text in ("nothing here\n", "corner temp_c transistor_mhz model_mhz model_minus_transistor_pct\ntt 0 1.1\n"):
+    for text in ("nothing here\n", "corner temp_c transistor_mhz model_mhz model_minus_transistor_pct\ntt 0 1.1\n",
+                 "corner temp_c transistor_mhz model_mhz model_minus_transistor_pct\ntt 0 1.1 1.1 0.0\n"):
         path.write_text(text)
         with pytest.raises(RecordError):
             sweep.read_table(path)
@@ -552,11 +619,11 @@ def test_preamp_nets_are_found_by_the_pair_gates(tmp_path):
 
 from model import supply  # noqa: E402
 
-SWEEP_TABLE = """corner          temp_c transistor_mhz  model_mhz  model_minus_transistor_pct
-slow_cold           30        1.38251    1.38221                      -0.022
-slow_cold           35        1.45870    1.45837                      -0.022
-slow_cold_high      30        1.38590    1.38577                      -0.009
-slow_cold_high      35        1.46206    1.46188                      -0.012
+SWEEP_TABLE = """corner          temp_c transistor_mhz  model_mhz  model_minus_transistor_pct transistor_error_c model_error_c
+slow_cold           30        1.38251    1.38221                      -0.022             -0.010        -0.011
+slow_cold           35        1.45870    1.45837                      -0.022              0.005         0.004
+slow_cold_high      30        1.38590    1.38577                      -0.009             -0.009        -0.010
+slow_cold_high      35        1.46206    1.46188                      -0.012              0.004         0.003
 """
 
 
@@ -615,3 +682,51 @@ def test_core_pair_beyond_the_mismatch_bound_keeps_the_pair_law(monkeypatch, exc
     monkeypatch.setattr(bench, "pair_excess", lambda corner, temps, currents: np.zeros_like(temps))
     core, _ = bench.fit_core(corner, core_table(excess))
     assert eq.quadratic_of(core.pair_excess, 37.0) == pytest.approx(kept, abs=1e-6)
+
+
+# temperature laws of the core's resistors
+
+def law_text(r1_tc=(3.2e-4, 0.7e-6), r2_tc=(5.1e-4, 1.2e-6), curvature=0.0):
+    lines = ["# temp_c r1_ohm r2_ohm i_p_a i_c_a i_tot_a offset1_v"]
+    for temp in (0, 10, 20, 30, 32, 37, 42, 50, 60, 70):
+        delta = temp - 37
+        r1 = 14e3 * (1 + r1_tc[0] * delta + r1_tc[1] * delta ** 2)
+        r2 = 288e3 * (1 + r2_tc[0] * delta + r2_tc[1] * delta ** 2)
+        i_tot = 1.8e-6 * (1 + 0.01 * delta + curvature * delta ** 2)
+        lines.append(f"{temp} {r1:.6f} {r2:.4f} 4e-6 2.2e-6 {i_tot:.6e} 1e-6")
+    return "\n".join(lines) + "\n"
+
+
+def test_resistor_laws_of_a_known_core(tmp_path):
+    write(tmp_path / "spec/resistor_law/tt/law.txt", law_text(curvature=-4e-6))
+    lines, failures = law.table(tmp_path, ["tt"])
+    assert failures == 0
+    fields = lines[1].split()
+    assert fields[0] == "tt"
+    assert [float(value) for value in fields[1:7]] == pytest.approx([14.0, 320.0, 0.7, 288.0, 510.0, 1.2], abs=2e-3)
+    assert float(fields[7]) == pytest.approx(1 + 288 / 14, abs=0.01)
+    assert float(fields[9]) == pytest.approx(1.0, abs=1e-3)
+    assert float(fields[10]) == pytest.approx(-4.0, abs=1e-3)
+    assert float(fields[11]) == pytest.approx(1344 * -4e-6 / 0.01, abs=1e-3)
+    assert float(fields[12]) == pytest.approx(1064 * -4e-6 / 0.01, abs=1e-3)
+
+
+def test_resistor_laws_of_two_corners_keep_their_order(tmp_path):
+    write(tmp_path / "spec/resistor_law/tt/law.txt", law_text(r1_tc=(3.2e-4, 0.7e-6)))
+    write(tmp_path / "spec/resistor_law/fast_hot/law.txt", law_text(r1_tc=(4.8e-4, 1.1e-6)))
+    for order in (["tt", "fast_hot"], ["fast_hot", "tt"]):
+        lines, _ = law.table(tmp_path, order)
+        tc2 = {line.split()[0]: float(line.split()[3]) for line in lines[1:]}
+        assert tc2 == pytest.approx({"tt": 0.7, "fast_hot": 1.1}, abs=2e-3)
+
+
+@pytest.mark.parametrize("text", ["", "0 14000 288000 4e-6 2.2e-6 1.8e-6\n",
+                                  "0 14000 288000 4e-6 2.2e-6 -1.8e-6 0\n5 14000 288000 4e-6 2.2e-6 1.9e-6 0\n"
+                                  "10 14000 288000 4e-6 2.2e-6 2e-6 0\n",
+                                  "0 14000 288000 4e-6 2.2e-6 1.8e-6 0\n0 14000 288000 4e-6 2.2e-6 1.8e-6 0\n"])
+def test_a_missing_or_garbled_law_fails(tmp_path, text):
+    if text:
+        write(tmp_path / "spec/resistor_law/tt/law.txt", text)
+    lines, failures = law.table(tmp_path, ["tt"])
+    assert failures == 1 and "failed" in lines[1]
+    assert law.main([str(tmp_path), "--corners", "tt"]) == 1
