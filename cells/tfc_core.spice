@@ -19,28 +19,14 @@ xm2_1 r1t15 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.
 xm2_2 r1t15 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * r1 string
-* a 2 % step is two units in parallel, so every r1 unit is one size
-xr1_base1 r1b1 qb vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base2 r1b2 r1b1 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base3 r1b3 r1b2 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base4 r1b4 r1b3 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base5 r1b5 r1b4 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base6 r1b6 r1b5 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base7 r1b7 r1b6 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base8 r1b8 r1b7 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base9 r1b9 r1b8 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base10 r1b10 r1b9 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base11 r1b11 r1b10 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base12 r1b12 r1b11 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base13 r1b13 r1b12 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base14 r1b14 r1b13 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base15 r1b15 r1b14 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base16 r1b16 r1b15 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base17 r1b17 r1b16 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base18 r1b18 r1b17 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base19 r1b19 r1b18 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base20 r1b20 r1b19 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-xr1_base21 r1t0 r1b20 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
+* the fixed part is two r2 units in series, so it follows r2's temperature law and corner
+xr1_base1 r1b1 qb vss sky130_fd_pr__res_high_po w=1.41 l=23.7
+xr1_base2 r1b2 r1b1 vss sky130_fd_pr__res_high_po w=1.41 l=23.7
+* one step pair in the fixed part brings k back to 21.5 and the clock into the middle of its range
+xr1_base3_1 r1t0 r1b2 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
+xr1_base3_2 r1t0 r1b2 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
+* a 2 % step is two short units in parallel (279 ohm). its head share leaves a tc2 residual
+* under 0.1 c at 0 c, where a unit on r2's law that small would need eight in parallel
 xr1_step1_1 r1t1 r1t0 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
 xr1_step1_2 r1t1 r1t0 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
 xr1_step2_1 r1t2 r1t1 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
@@ -331,24 +317,6 @@ cw_sense1 sense1 vss 2f
 cw_sense2 sense2 vss 2f
 cw_r1b1 r1b1 vss 2f
 cw_r1b2 r1b2 vss 2f
-cw_r1b3 r1b3 vss 2f
-cw_r1b4 r1b4 vss 2f
-cw_r1b5 r1b5 vss 2f
-cw_r1b6 r1b6 vss 2f
-cw_r1b7 r1b7 vss 2f
-cw_r1b8 r1b8 vss 2f
-cw_r1b9 r1b9 vss 2f
-cw_r1b10 r1b10 vss 2f
-cw_r1b11 r1b11 vss 2f
-cw_r1b12 r1b12 vss 2f
-cw_r1b13 r1b13 vss 2f
-cw_r1b14 r1b14 vss 2f
-cw_r1b15 r1b15 vss 2f
-cw_r1b16 r1b16 vss 2f
-cw_r1b17 r1b17 vss 2f
-cw_r1b18 r1b18 vss 2f
-cw_r1b19 r1b19 vss 2f
-cw_r1b20 r1b20 vss 2f
 cw_r1t0 r1t0 vss 2f
 cw_r1t1 r1t1 vss 2f
 cw_r1t2 r1t2 vss 2f
