@@ -178,7 +178,7 @@ resistor-law: $(VENV)/installed
 	$(VENV)/bin/python -m model.law build/resistor_law/run --corners $(subst $(comma), ,$(SWEEP_CORNERS)) \
 	  > build/resistor_law/table.txt 2>&1 || status=1; \
 	{ echo "# make resistor-law: signoff sim benches/sweeps.toml resistor_law --corner $(SWEEP_CORNERS) --samples 0"; \
-	  echo "# $(LAW_NOTE), mid trim codes, schematic core, exit status $$status"; \
+	  echo "# $(LAW_NOTE), mid trim codes, drawn cells extracted and the others schematic, exit status $$status"; \
 	  echo "# tc1 and tc2 fitted around 37 C over 0 to 70 C; i_tot error is the reading error after the"; \
 	  echo "# 32/42 C fit if the clock followed i_tot alone"; \
 	  echo; cat build/resistor_law/table.txt; } > $(LAW_RESULT); \

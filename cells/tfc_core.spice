@@ -25,8 +25,8 @@ xr1_base2 r1b2 r1b1 vss sky130_fd_pr__res_high_po w=1.41 l=23.7
 * one step pair in the fixed part brings k back to 21.5 and the clock into the middle of its range
 xr1_base3_1 r1t0 r1b2 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
 xr1_base3_2 r1t0 r1b2 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
-* a 2 % step is two short units in parallel (279 ohm). its head share leaves a tc2 residual
-* under 0.1 c at 0 c, where a unit on r2's law that small would need eight in parallel
+* a 2 % step is two short units in parallel (279 ohm at tt). on r2's law it would take eight
+* 8.6 um units in parallel, and the short heads cost at most about 0.2 c at 0 and 70 c after the fit
 xr1_step1_1 r1t1 r1t0 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
 xr1_step1_2 r1t1 r1t0 vss sky130_fd_pr__res_high_po w=1.41 l=1.21
 xr1_step2_1 r1t2 r1t1 vss sky130_fd_pr__res_high_po w=1.41 l=1.21

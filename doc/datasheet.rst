@@ -12,7 +12,7 @@ The core is an intrinsically referenced temperature-to-current converter. Q1 and
 
    I_tot = [V_PTAT (R1 + R2)/R1 − V_BE] / R2
 
-with (R1 + R2)/R1 near 21.7. I_tot rises by about 1 %/°C at 37 °C and would reach zero near −62 °C. R1 and R2 are strings of res_high_po units with 16-step sense taps, so the trims move the resistance that each amplifier senses without a switch in the current path.
+with (R1 + R2)/R1 near 21.5. I_tot rises by about 1 %/°C at 37 °C and would reach zero near −62 °C. R1 and R2 are strings of res_high_po units with 16-step sense taps, so the trims move the resistance that each amplifier senses without a switch in the current path. The fixed part of R1 is made of R2's own units, so the ratio moves little with temperature or with the resistor corner.
 
 A cascoded mirror charges and discharges the timing capacitor C_T (four cap_mim_m3_1 units, about 2.14 pF) with 2 I_tot. A continuous-time comparator compares v_cap with a threshold that a tap mux takes from a resistor ladder on vref, at 5/6 vref while charging and 1/2 vref while discharging. The period is
 

@@ -333,3 +333,71 @@ Counts at one window phase and the comparator's jitter
 ------------------------------------------------------
 
 The model took every count with its window opening just after a clock edge, so the truncation of both calibration counts and of the reading had the same bias, which the fit largely removed. Each count now opens at its own phase, drawn from a generator seeded by the sample, and the worst reading error then includes nearly one count. The comparator's jitter was taken as the decision's own time error, but a late decision at V_H also raises the peak, which the falling ramp needs as long again to undo, so each decision error moves every later edge by ΔV (1/S_ch + 1/S_dis). At tt the comparator's share of one count is now 0.0010 °C rms. ΔV_BE comes from the core's own operating points, so a mismatch sample carries its own pair and mirror. A lone 1:8 pair of the kit's units stays as a reference. Over 20 seeds the core departs from it by at most 1.1 mV. The first version refused a core that departed by more than 2 mV, and signoff then took the planted Q2 fault (a 1:7 pair, 3.99 mV away) as a run that gave no value rather than a failed row, so the fault was not caught (clean-clone ``.ci/run`` at 426a588). Beyond 2 mV the departure is no mismatch of a 1:8 pair, so the model now keeps the pair's own law there and says so on its error output. Under the planted fault the model's period is then 528.0 ns against 613.3 ns on transistors at tt, a period error of 13.9 % (``signoff sim signoff/tfc.toml model --corner tt --samples 0`` on a patched copy).
+
+R1 on R2's temperature law
+--------------------------
+
+After the two-point fit at 32 and 42 °C the recorded sweep of the signed-off macro read −0.93 to −1.17 °C at 0 °C and −0.74 to −0.87 °C at 70 °C. The plan put most of that on R1, built of 21 short res_high_po units (1.41/1.21 µm) in series and 2 % steps of two such units in parallel, with a tc2 of 5.6 ppm/K² against R2's 1.2. That figure holds for the per-device res_high_po model, whose head (the contact end, about 221 Ω for a 1.41 µm unit, 40 % of a short unit and 4 % of an R2 unit) has tc1 −430 ppm/K and tc2 12 ppm/K². The combined model set that signoff includes gives the head no temperature coefficient at all, and both sets give the body 514 ppm/K and 1.22 ppm/K². The kit's resistor corners also move heads and bodies by different amounts. With short units R1's law, and with it K's temperature law and its corner, rested on the part of the model that the kit's two sets disagree on.
+
+R1's fixed part is now two R2 units (1.41/23.7 µm) in series and one step pair, and the 15 steps stay two short units in parallel (279 Ω at tt). The operating points of the core from 0 to 70 °C at mid codes (``make resistor-law``, in ``results/resistor_law_before.txt`` for the signed-off core and ``results/resistor_law.txt``) give, with tc1 and tc2 fitted around 37 °C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - R1 tc1, tc2
+     - R2 tc1, tc2
+     - K over the corners
+     - I_tot curvature
+     - I_tot's own error at 0 and 70 °C
+   * - Signed off
+     - 316 to 321 ppm/K, 0.73 ppm/K²
+     - 508 to 509 ppm/K, 1.17 ppm/K²
+     - 21.46 to 21.73
+     - −2.2 to −2.5 ppm/K²
+     - −0.23 to −0.27, −0.25 to −0.30 °C
+   * - R1 on R2's law
+     - 474 to 476 ppm/K, 1.09 ppm/K²
+     - 508 to 509 ppm/K, 1.17 ppm/K²
+     - 21.49 to 21.54
+     - −3.9 to −4.2 ppm/K²
+     - −0.45 to −0.48, −0.43 to −0.47 °C
+
+I_tot's own error is the reading error after the fit if the clock followed I_tot alone. Under the sign-off's model set R1's short units carried the body's coefficients diluted by their heads, so R1 had the lower tc1 and tc2, and the change makes I_tot more concave. A falling 1/R1 multiplies the rising V_PTAT, so a higher tc1 of R1 bends I_P down. With the per-device head law (the same deck at tt, run by hand on a copy of the kit's resistor models whose head model carries tc1 −430 ppm/K and tc2 12 ppm/K²) R1 goes from tc1 216 ppm/K and tc2 5.49 ppm/K² to 448 ppm/K and 2.32 ppm/K², and I_tot's own error at 0 °C from −1.20 to −0.66 °C. The change was kept. It makes the result depend far less on the head's law, and K now moves by 0.2 % over the corners against 1.3 % before. Under the sign-off's set it costs about 0.2 °C at both ends of the range.
+
+The steps' heads are about 7 % of R1 at mid code. Under the sign-off's set they leave R1 at tc2 1.09 against R2's 1.17 ppm/K², which moves the error after the fit by less than 0.02 °C. Under the per-device head law they leave 2.32 against R2's 1.63 ppm/K², about −0.2 °C at 0 and at 70 °C beyond an R1 entirely on R2's law. A 279 Ω step on R2's law at the same width needs about eight 8.6 µm units in parallel (a 10 % head share), 120 units for the string, so the steps stay short.
+
+Two R2 units alone are 11.53 kΩ at tt against 11.72 kΩ for the 21 short units, which raised K to 21.9. The core sweep, scaled by the oscillator's recorded transfer, put the clock 3 % higher (2.60 MHz at fast_hot) and the sensitivity about 0.06 %/°C lower. Dropping one R2 unit instead would have kept the slow corners but left fast_hot at about 2.54 MHz. The step pair in the fixed part brings K to 21.53 at tt. ``signoff sim signoff/tfc.toml oscillator`` and ``sensitivity`` at the four corners then give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency at 37 °C, before
+     - After
+     - Sensitivity, before
+     - After
+   * - tt
+     - 1.893 MHz
+     - 1.870 MHz
+     - 1.007 %/°C
+     - 0.984 %/°C
+   * - slow_cold
+     - 1.476 MHz
+     - 1.447 MHz
+     - 1.011 %/°C
+     - 0.994 %/°C
+   * - slow_cold_high
+     - 1.479 MHz
+     - 1.450 MHz
+     - 1.007 %/°C
+     - 0.991 %/°C
+   * - fast_hot
+     - 2.481 MHz
+     - 2.488 MHz
+     - 1.008 %/°C
+     - 0.973 %/°C
+
+The clock keeps 17.1 % below 3 MHz at fast_hot (17.3 % before), but slow_cold now sits 20.6 % above 1.2 MHz against 23.0 %, and the sensitivity is 0.173 %/°C above its 0.8 %/°C limit against 0.207 %/°C. Both margins shrink because R1's higher tc1 lowers the sensitivity, and because K no longer falls at fast_hot, which widens the ratio of the fastest to the slowest corner from 1.68 to 1.72. No K serves both, because a 2 % step of K moves the clock by about 4 % and the sensitivity by about 0.033 %/°C in opposite directions. Ten mismatch seeds at tt give a mean ± 3σ of 1.41 to 2.20 MHz (σ 7.4 %), against 1.54 to 2.15 MHz in the sign-off run. R1's own mismatch, from the kit's Pelgrom terms for head and body, falls from about 0.46 to 0.30 % σ, so the wider spread does not come from R1, and with ten seeds σ is known to about ±25 %.
+
+The trim pair limit keeps trim_r1 = 11 with trim_r2 = 0 as the slowest permitted pair. From the resistances of the sweep, its K at slow_cold is 17.29 against 17.43 before (17.27 against 17.36 at tt, 17.24 against 17.22 at fast_hot). At slow_cold and 0 °C, where the nominal circuit ran that pair at 0.355 MHz, about 0.39 of the mid-code clock, K·V_PTAT − V_BE falls by about 7 %, which takes the slowest of the 20 recorded seeds from 0.191 to about 0.18 MHz, still above the 0.136 MHz that the sample guard covers. ``make trim-slowest`` has not been run again on the new string.
