@@ -42,6 +42,8 @@ The figures below come from a clean-clone run of `.ci/run` (which runs `signoff 
 
 Every binding row is met, and the inaccuracy stretch of 0.2 °C too. The wake-up stretch goal of 5 µs is missed at slow_cold and slow_cold_high, where the CTAT loop settles slowly (design notes, "Wake-up at slow_cold and the CTAT loop"), and stays listed in `signoff/pending`. wakeup is the worse of a cold wake and a wake after 10 µs of power-down that followed a run, and powerdown_current the worse of the current before the first run and after a run. Every figure taken from a running clock requires its last ten periods to lie within 0.2 % of their mean. The system bench runs clk_ref at 4 MHz with blank_cycles 40 and a 50-cycle window, takes the window from the clk_ref edges, and counts the clk_out edges that the synchroniser admits. The model's agreement is 0.05 to 0.06 % because its ramp block leaves out the estimated routes of tfc_top.
 
+R1's fixed part has since been rebuilt of R2's units (design notes, "R1 on R2's temperature law"). The oscillator and sensitivity benches at the four corners then give 1.870, 1.447, 1.450 and 2.488 MHz and 0.984, 0.994, 0.991 and 0.973 %/°C, and ten seeds at tt give 1.41 to 2.20 MHz (`signoff sim signoff/tfc.toml oscillator sensitivity`). The other rows of the table were not run again after that change.
+
 The drawn cells pass their own configurations (SIGNOFF PASS in the same run), each with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match and one row at the four corners:
 
 | Cell | Area | Row of its own configuration | Limit | tt | slow_cold | slow_cold_high | fast_hot |
@@ -75,9 +77,10 @@ Other targets:
 | `make trim-slowest` | The slowest trim pins (trim_r1 = 15, trim_r2 = 0, decoded as 11 and 0) at 0 °C at slow_cold over 20 mismatch seeds, recorded in `results/trim_slowest.txt` |
 | `make trim-fastest` | The fastest trim pair (trim_r1 = 0, trim_r2 = 15) at 70 °C at fast_hot, recorded in `results/trim_fastest.txt` |
 | `make trim-sweep` | Frequency and sensitivity at 37 °C at tt for every code of each trim with the other at code 8, recorded in `results/trim_sweep.txt` |
-| `make temperature-sweep` | The transistor clock from 0 to 70 °C in 5 °C steps at the four corners beside the model's curve, recorded in `results/temperature_sweep.txt` |
+| `make temperature-sweep` | The transistor clock from 0 to 70 °C in 5 °C steps and at 32 and 42 °C at the four corners beside the model's curve, with the reading error of each after the 32/42 °C fit against 0.3 °C, recorded in `results/temperature_sweep.txt` |
+| `make resistor-law` | Operating points of the core from 0 to 70 °C at the four corners, with R1's and R2's fitted tc1 and tc2, K and the curvature of I_tot, recorded in `results/resistor_law.txt` |
 | `make model-seeds` | The model over 20 mismatch seeds at tt, every seed recorded in `results/model_seeds.txt` |
-| `make model-plots` | `doc/temperature_sweep.png` and `doc/model_seeds.png` from the two records above |
+| `make model-plots` | `doc/temperature_sweep.png`, `doc/temperature_error.png` and `doc/model_seeds.png` from the records above |
 | `make wake-plots` | The internal nodes (latch, gate lines, OTA inputs, I_tot, v_cap) through a cold wake and a wake after a run at the four corners at 0, 37 and 70 °C, plotted into `build/wake_plots/` |
 | `make wake-figure` | `doc/wakeup.png` for the datasheet, from the last `make wake-plots` |
 | `make logic` | The Icarus testbench and reset test of tfc_ctrl |
