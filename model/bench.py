@@ -436,6 +436,15 @@ def sweep(converter, corner, temps):
 
 # report
 
+def sweep_temperatures(start, stop, step):
+    """The transistor sweep's temperatures, with the calibration temperatures, through which its
+    own fit goes."""
+    if step <= 0 or stop < start:
+        raise ValueError("a sweep needs a positive step and its end above its start")
+    temps = np.arange(start, stop + step / 2, step)
+    return np.array(sorted(set(np.round(temps, 6).tolist()) | set(eq.CALIBRATION_C)))
+
+
 def write_errors(folder, grid, errors, point_c):
     np.savetxt(folder / "trim_errors.txt", np.column_stack([grid, errors, 3 * eq.frozen_error(point_c, grid)]),
                fmt="%.2f %.6f %.6f", header="temp_c error_after_fit_c calibration_3sigma_c")
@@ -563,12 +572,8 @@ def main(argv=None):
     parser.add_argument("--sweep", type=float, nargs=3, metavar=("FROM", "TO", "STEP"),
                         help="also run the macro on transistors over these temperatures, C")
     args = parser.parse_args(argv)
-    temps = ()
-    if args.sweep is not None:
-        # the sweep also runs at the calibration temperatures, through which its own fit goes
-        temps = np.arange(args.sweep[0], args.sweep[1] + args.sweep[2] / 2, args.sweep[2])
-        temps = np.array(sorted(set(np.round(temps, 6)) | set(eq.CALIBRATION_C)))
     try:
+        temps = () if args.sweep is None else sweep_temperatures(*args.sweep)
         corner = Corner(os.environ, args.span)
         figures = run(corner, temps)
     except (RecordError, ValueError, np.linalg.LinAlgError) as error:

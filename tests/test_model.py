@@ -730,3 +730,13 @@ def test_a_missing_or_garbled_law_fails(tmp_path, text):
     lines, failures = law.table(tmp_path, ["tt"])
     assert failures == 1 and "failed" in lines[1]
     assert law.main([str(tmp_path), "--corners", "tt"]) == 1
+
+
+def test_the_transistor_sweep_runs_at_the_calibration_points():
+    from model import bench
+    temps = bench.sweep_temperatures(0, 70, 5)
+    assert temps.tolist() == [0, 5, 10, 15, 20, 25, 30, 32, 35, 40, 42, 45, 50, 55, 60, 65, 70]
+    assert bench.sweep_temperatures(30, 45, 5).tolist() == [30, 32, 35, 40, 42, 45]
+    for start, stop, step in ((0, 70, 0), (70, 0, 5), (0, 70, -5)):
+        with pytest.raises(ValueError):
+            bench.sweep_temperatures(start, stop, step)
