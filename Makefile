@@ -138,7 +138,7 @@ wake-figure: $(VENV)/installed
 	$(VENV)/bin/python benches/plot_wake.py build/wake_nodes doc/wakeup.png \
 	  --datasheet tt_temp_37.0 slow_cold_temp_0.0 fast_hot_temp_70.0 --window 1.5e-6 10e-6
 
-# transistor clock from 0 to 70 C at the four corners beside the model's curve, recorded with its misses
+# transistor clock from 0 to 70 C at the four corners beside the model's curve, with the parts of its error, recorded with its misses
 # one signoff sim makes both, so the transistors and the model share one netlist of the cells
 comma := ,
 SWEEP_CORNERS := tt,slow_cold,slow_cold_high,fast_hot
@@ -152,6 +152,8 @@ temperature-sweep: $(VENV)/installed
 	  --out build/temperature_sweep/run > build/temperature_sweep/run.log 2>&1 || status=$$?; \
 	$(VENV)/bin/python -m model.sweep build/temperature_sweep/run --corners $(subst $(comma), ,$(SWEEP_CORNERS)) \
 	  --temps $(SWEEP_TEMPS) > build/temperature_sweep/table.txt 2> build/temperature_sweep/table.err || status=1; \
+	$(VENV)/bin/python -m model.parts build/temperature_sweep/run --corners $(subst $(comma), ,$(SWEEP_CORNERS)) \
+	  > build/temperature_sweep/parts.txt 2>&1 || status=1; \
 	for corner in slow_cold slow_cold_high; do \
 	  echo "# the model of $$corner from 1.62 to 1.98 V beside the transistor clocks of slow_cold and slow_cold_high"; \
 	  $(VENV)/bin/python -m model.supply build/temperature_sweep/table.txt \
@@ -163,6 +165,9 @@ temperature-sweep: $(VENV)/installed
 	  echo "# the model's oscillator blocks from 0 to 70 C at every supply, exit status $$status"; \
 	  echo; cat build/temperature_sweep/table.txt; echo; cat build/temperature_sweep/table.err; \
 	  cat build/temperature_sweep/supply.txt; \
+	  echo "# python -m model.parts: the error after the fit split into I_tot's own and the law of each"; \
+	  echo "# oscillator block added in turn, from the model's block records, and R1's laws tried on it"; \
+	  cat build/temperature_sweep/parts.txt; \
 	  echo "# signoff sim"; cat build/temperature_sweep/run.log; } > results/temperature_sweep.txt; \
 	exit $$status
 
