@@ -3,7 +3,7 @@ CONFIG := signoff/tfc.toml
 
 VENV := build/venv
 
-.PHONY: all oscillator test resistor-law signoff run-times sim-% trim-slowest trim-slowest-table trim-fastest trim-sweep layout crossings crossings-table mismatch wake-plots wake-figure logic flow temperature-sweep model-seeds model-plots lock clean
+.PHONY: all oscillator test resistor-law signoff run-times sim-% trim-slowest trim-slowest-table trim-fastest trim-sweep layout crossings crossings-table mismatch wake-plots wake-figure logic flow temperature-sweep temperature-sweep-table model-seeds model-plots lock clean
 
 all: oscillator
 
@@ -145,11 +145,20 @@ SWEEP_CORNERS := tt,slow_cold,slow_cold_high,fast_hot
 SWEEP_TEMPS := 0 5 10 15 20 25 30 32 35 40 42 45 50 55 60 65 70
 MODEL_PATH := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
+SWEEP_NOTE ?= one signoff sim for all corners
+
 temperature-sweep: $(VENV)/installed
 	mkdir -p build/temperature_sweep results
 	status=0; \
 	$(MODEL_PATH) signoff sim benches/sweeps.toml model_span --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) \
 	  --out build/temperature_sweep/run > build/temperature_sweep/run.log 2>&1 || status=$$?; \
+	echo $$status > build/temperature_sweep/status; \
+	$(MAKE) --no-print-directory temperature-sweep-table || status=1; \
+	exit $$status
+
+# the record, from build/temperature_sweep/run, run.log and status of the last sweep
+temperature-sweep-table: $(VENV)/installed
+	status=$$(cat build/temperature_sweep/status) || status=1; \
 	$(VENV)/bin/python -m model.sweep build/temperature_sweep/run --corners $(subst $(comma), ,$(SWEEP_CORNERS)) \
 	  --temps $(SWEEP_TEMPS) > build/temperature_sweep/table.txt 2> build/temperature_sweep/table.err || status=1; \
 	$(VENV)/bin/python -m model.parts build/temperature_sweep/run --corners $(subst $(comma), ,$(SWEEP_CORNERS)) \
@@ -160,9 +169,9 @@ temperature-sweep: $(VENV)/installed
 	    build/temperature_sweep/run/spec/model_span/$$corner/supply_curve.txt --low slow_cold --high slow_cold_high || status=1; \
 	  echo; \
 	done > build/temperature_sweep/supply.txt 2>&1; \
-	{ echo "# make temperature-sweep: signoff sim benches/sweeps.toml model_span --corner $(SWEEP_CORNERS) --samples 0"; \
-	  echo "# mid trim codes, from power-down at each temperature, drawn cells extracted and the others schematic,"; \
-	  echo "# the model's oscillator blocks from 0 to 70 C at every supply, exit status $$status"; \
+	{ echo "# make temperature-sweep: signoff sim benches/sweeps.toml model_span --corner $(SWEEP_CORNERS) --samples 0,"; \
+	  echo "# $(SWEEP_NOTE), mid trim codes, from power-down at each temperature, drawn cells extracted and the others"; \
+	  echo "# schematic, the model's oscillator blocks from 0 to 70 C at every supply, exit status $$status"; \
 	  echo; cat build/temperature_sweep/table.txt; echo; cat build/temperature_sweep/table.err; \
 	  cat build/temperature_sweep/supply.txt; \
 	  echo "# python -m model.parts: the error after the fit split into I_tot's own and the law of each"; \

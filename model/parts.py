@@ -174,7 +174,7 @@ def what_if(blocks, grid=GRID_C):
     return rows
 
 
-def best_tc1(blocks, grid=GRID_C, tc1s=np.arange(-1500e-6, 601e-6, 10e-6)):
+def best_tc1(blocks, grid=GRID_C, tc1s=np.arange(-3000e-6, 1001e-6, 10e-6)):
     """The tc1 of R1, with no tc2, that leaves the smallest worst error over the grid with the
     oscillator kept, that error, and the span of tc1 that meets SWEEP_LIMIT_C (None if none does)."""
     live = {key for key, _, figures in STEPS} | {name for _, _, figures in STEPS for name in figures}
@@ -183,6 +183,8 @@ def best_tc1(blocks, grid=GRID_C, tc1s=np.arange(-1500e-6, 601e-6, 10e-6)):
     if best in (0, len(tc1s) - 1):
         raise RecordError("the best tc1 of R1 lies at an end of the range tried")
     meeting = tc1s[np.array(worst) <= SWEEP_LIMIT_C]
+    if len(meeting) and (meeting.min() == tc1s[0] or meeting.max() == tc1s[-1]):
+        raise RecordError("the tc1 of R1 that meets the aim reaches an end of the range tried")
     return tc1s[best], worst[best], (meeting.min(), meeting.max()) if len(meeting) else None
 
 

@@ -77,7 +77,8 @@ Other targets:
 | `make trim-slowest` | The slowest trim pins (trim_r1 = 15, trim_r2 = 0, decoded as 11 and 0) at 0 °C at slow_cold over 20 mismatch seeds, recorded in `results/trim_slowest.txt` |
 | `make trim-fastest` | The fastest trim pair (trim_r1 = 0, trim_r2 = 15) at 70 °C at fast_hot, recorded in `results/trim_fastest.txt` |
 | `make trim-sweep` | Frequency and sensitivity at 37 °C at tt for every code of each trim with the other at code 8, recorded in `results/trim_sweep.txt` |
-| `make temperature-sweep` | The transistor clock from 0 to 70 °C in 5 °C steps and at 32 and 42 °C at the four corners beside the model's curve, with the reading error of each after the 32/42 °C fit against 0.3 °C, recorded in `results/temperature_sweep.txt` |
+| `make temperature-sweep` | The transistor clock from 0 to 70 °C in 5 °C steps and at 32 and 42 °C at the four corners beside the model's curve, with the reading error of each after the 32/42 °C fit against 0.3 °C and that error split into I_tot's own and each oscillator block's share (`python -m model.parts`), recorded in `results/temperature_sweep.txt` |
+| `make temperature-sweep-table` | The same record again from the run folder, log and exit status of the last sweep |
 | `make resistor-law` | Operating points of the core from 0 to 70 °C at the four corners, with R1's and R2's fitted tc1 and tc2, K and the curvature of I_tot, recorded in `results/resistor_law.txt` |
 | `make model-seeds` | The model over 20 mismatch seeds at tt, every seed recorded in `results/model_seeds.txt` |
 | `make model-plots` | `doc/temperature_sweep.png`, `doc/temperature_error.png` and `doc/model_seeds.png` from the records above |
