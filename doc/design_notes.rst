@@ -401,3 +401,163 @@ Two R2 units alone are 11.53 kΩ at tt against 11.72 kΩ for the 21 short units,
 The clock keeps 17.1 % below 3 MHz at fast_hot (17.3 % before), but slow_cold now sits 20.6 % above 1.2 MHz against 23.0 %, and the sensitivity is 0.173 %/°C above its 0.8 %/°C limit against 0.207 %/°C. Both margins shrink because R1's higher tc1 lowers the sensitivity, and because K no longer falls at fast_hot, which widens the ratio of the fastest to the slowest corner from 1.68 to 1.72. No K serves both, because a 2 % step of K moves the clock by about 4 % and the sensitivity by about 0.033 %/°C in opposite directions. Ten mismatch seeds at tt give a mean ± 3σ of 1.41 to 2.20 MHz (σ 7.4 %), against 1.54 to 2.15 MHz in the sign-off run. R1's own mismatch, from the kit's Pelgrom terms for head and body, falls from about 0.46 to 0.30 % σ, so the wider spread does not come from R1, and with ten seeds σ is known to about ±25 %.
 
 The trim pair limit keeps trim_r1 = 11 with trim_r2 = 0 as the slowest permitted pair. From the resistances of the sweep, its K at slow_cold is 17.29 against 17.43 before (17.27 against 17.36 at tt, 17.24 against 17.22 at fast_hot). At slow_cold and 0 °C, where the nominal circuit ran that pair at 0.355 MHz, about 0.39 of the mid-code clock, K·V_PTAT − V_BE falls by about 7 %, which takes the slowest of the 20 recorded seeds from 0.191 to about 0.18 MHz, still above the 0.136 MHz that the sample guard covers. ``make trim-slowest`` has not been run again on the new string.
+
+Parts of the error after the fit over 0 to 70 °C
+-------------------------------------------------
+
+With R1 on R2's law the transistor clock reads −1.19 to −1.44 °C at 0 °C and −0.98 to −1.13 °C at 70 °C after the 32/42 °C fit over the four corners, against the 0.3 °C that curv low aims at. The signed-off string gave −0.93 to −1.17 °C and −0.75 to −0.88 °C in a sweep made before the wiring estimates between cells. Of the difference, the model's blocks of this run put 0.18 to 0.19 °C at 0 °C and 0.14 to 0.15 °C at 70 °C on R1's law (the table of R1's laws below). The model's own curve lies within 0.06 °C of the transistors everywhere.
+
+``python -m model.parts`` splits the error from the model's block records of the same run. It starts from a clock that follows I_tot alone, from the core's operating points, and then adds the temperature law of each oscillator block in turn, with every figure not yet added held at its 37 °C value. The parts therefore add up exactly to the error of the model's blocks, and the difference to the transistor clock is what the blocks leave out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, °C after the fit
+     - tt, 0 °C
+     - tt, 70 °C
+     - slow_cold, 0 °C
+     - slow_cold, 70 °C
+     - slow_cold_high, 0 °C
+     - slow_cold_high, 70 °C
+     - fast_hot, 0 °C
+     - fast_hot, 70 °C
+   * - I_tot's own curvature
+     - −0.511
+     - −0.476
+     - −0.511
+     - −0.486
+     - −0.514
+     - −0.480
+     - −0.499
+     - −0.451
+   * - Loop delays at their 37 °C values
+     - −1.072
+     - −0.760
+     - −1.082
+     - −0.766
+     - −0.892
+     - −0.638
+     - −1.223
+     - −0.863
+   * - Loop delays' own temperature law
+     - 0.350
+     - 0.238
+     - 0.530
+     - 0.340
+     - 0.252
+     - 0.144
+     - 0.299
+     - 0.196
+   * - Mirror's charge and discharge ratios
+     - −0.030
+     - −0.015
+     - −0.048
+     - −0.064
+     - −0.009
+     - −0.017
+     - 0.004
+     - 0.004
+   * - C_T
+     - −0.008
+     - −0.006
+     - −0.004
+     - −0.003
+     - −0.005
+     - −0.003
+     - −0.008
+     - −0.003
+   * - Ladder span V_H − V_L
+     - −0.067
+     - −0.033
+     - −0.119
+     - −0.003
+     - −0.122
+     - 0.004
+     - −0.072
+     - −0.028
+   * - Model blocks together
+     - −1.339
+     - −1.052
+     - −1.234
+     - −0.982
+     - −1.291
+     - −0.990
+     - −1.500
+     - −1.145
+   * - Model's own curve
+     - −1.334
+     - −1.054
+     - −1.241
+     - −0.976
+     - −1.277
+     - −0.997
+     - −1.491
+     - −1.152
+   * - Transistors
+     - −1.297
+     - −1.031
+     - −1.191
+     - −0.982
+     - −1.221
+     - −0.976
+     - −1.444
+     - −1.126
+   * - Transistors beyond the model blocks
+     - 0.042
+     - 0.021
+     - 0.044
+     - 0.001
+     - 0.070
+     - 0.014
+     - 0.056
+     - 0.018
+
+Most of the error comes from the comparator loop, not from I_tot. The loop delays (8.4 ns at V_H and 10.8 ns at V_L at tt and 37 °C) hold about the same time in every period while the ramps shorten as the current rises, so their share of the period grows from 4.7 % at 0 °C to 8.9 % at 70 °C at tt (5.3 to 10.3 % at fast_hot). With the delays fixed at their 37 °C values this alone gives −0.89 to −1.22 °C at 0 °C. The delays' own law gives 0.25 to 0.53 °C of it back, because the comparator's bias follows the core (I_comp 1.80, 2.01 and 2.19 µA at 0, 37 and 70 °C at tt) and the delay at V_L falls from 11.9 to 10.1 ns over the range. A delay that scaled with the period would leave only I_tot's own error, about −0.5 °C at both ends at every corner. The mirror's ratios, C_T and the ladder together leave at most 0.17 °C. Adding the delays last instead of first changes their parts by less than 0.01 °C at tt.
+
+The relative curvature of f/I_tot alone is +1.9 ppm/K² at tt, which is the sign that the plan gave for the oscillator. The error after a fit of count against temperature follows the curvature of f itself, −9.8 ppm/K² at tt, and there the product of I_tot's rising slope (1.05 %/°C) and the falling slope of f/I_tot (−0.068 %/°C, the delays' growing share) contributes −7.2 ppm/K², more than either curvature.
+
+No value or law of R1 within reach of the string brings the error to 0.3 °C. The same blocks with I_tot recomputed for another R1 (V_BE moved by V_T ln of the change of I_P, the oscillator kept) give at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - R1
+     - tc1, tc2
+     - Error at 0 °C
+     - Error at 70 °C
+     - Clock at 37 °C
+     - Sensitivity
+   * - Present law, R1 4 % lower
+     - 475 ppm/K, 1.09 ppm/K²
+     - −1.333 °C
+     - −1.059 °C
+     - +8.4 %
+     - 0.920 %/°C
+   * - Present law
+     - 475 ppm/K, 1.09 ppm/K²
+     - −1.339 °C
+     - −1.052 °C
+     - 1.87 MHz
+     - 0.984 %/°C
+   * - Present law, R1 4 % higher
+     - 475 ppm/K, 1.09 ppm/K²
+     - −1.343 °C
+     - −1.045 °C
+     - −7.8 %
+     - 1.055 %/°C
+   * - Law of the signed-off short units
+     - 320 ppm/K, 0.73 ppm/K²
+     - −1.153 °C
+     - −0.907 °C
+     - +0.0 %
+     - 1.016 %/°C
+   * - No temperature coefficient
+     - 0, 0
+     - −0.782 °C
+     - −0.605 °C
+     - +0.0 %
+     - 1.080 %/°C
+
+A 4 % change of R1, two trim steps and about 8 % of clock, moves the error by less than 0.01 °C at every corner. An R1 without any temperature coefficient would still leave −0.67 to −0.96 °C at 0 °C. With tc2 at zero, R1 would need a tc1 between −1370 and −1020 ppm/K to meet 0.3 °C at all four corners (−1530 to −730 ppm/K at tt alone). Every resistor body in the sign-off's model set has a positive tc1 and its poly heads have none, so no string of the kit's resistors gives R1 that law, and the error is left for the curvature-corrected mode. That mode must bend the clock up by 1.2 to 1.4 °C at 0 °C and 1.0 to 1.1 °C at 70 °C, and the shape it needs is set by the loop delays' share of the period as much as by V_BE.
+
+The runs, each with the model bench on the path, were ``signoff sim benches/sweeps.toml model_span --samples 0`` with ``--corner tt -j 1 --out build/temperature_sweep/run``, ``--corner slow_cold -j 1 --out build/temperature_sweep/run_slow_cold`` and ``--corner slow_cold_high,fast_hot -j 2 --out build/temperature_sweep/run_rest``. The three corner folders were linked under the first run folder, their logs joined, and ``make temperature-sweep-table`` wrote ``results/temperature_sweep.txt``, whose exit status of 1 is the missed 0.3 °C aim. The parts come from the model bench's ramp records at 0, 10, 20, 30, 37, 45, 55 and 70 °C and its core operating points, so between those temperatures they follow the spline through the ramp figures. ``make temperature-sweep`` as one command, ``make model-seeds`` on this string, and the parts under the per-device head law were not run.
