@@ -204,9 +204,9 @@ The source column names the run. "Extracted" means that tfc_comp, tfc_timing and
      - °C
      - Model, sign-off (systematic error plus the 3σ frozen calibration error of 100 averaged conversions)
    * - Error after the fit, 30 to 45 °C, nominal seed
-     - 0.028
-     - 0.035
-     - 0.039
+     - 0.042
+     - 0.044
+     - 0.047
      - °C
      - Model, make temperature-sweep
    * - Model period against transistors, 37 °C
@@ -215,26 +215,38 @@ The source column names the run. "Extracted" means that tfc_comp, tfc_timing and
      - 0.058
      - %
      - Model, sign-off
+   * - Error after the fit, 0 °C, nominal seed
+     - −1.44
+     - −1.30
+     - −1.19
+     - °C
+     - Transistors, make temperature-sweep
+   * - Error after the fit, 70 °C, nominal seed
+     - −1.13
+     - −1.03
+     - −0.98
+     - °C
+     - Transistors, make temperature-sweep
    * - Counts per °C, 5 ms window, 37 °C
-     - 75.6
-     - 96.9
-     - 127.4
+     - 71.9
+     - 92.1
+     - 121.0
      - counts/°C
      - Model, make temperature-sweep
    * - Reading per mV of vref, 37 °C
-     - −0.078
-     - −0.077
-     - −0.075
+     - −0.081
+     - −0.079
+     - −0.076
      - °C/mV
      - Model, make temperature-sweep
    * - Noise of one 5 ms reading (estimate)
-     - 0.044
      - 0.046
      - 0.047
+     - 0.049
      - °C rms
      - Model, make temperature-sweep
 
-The rows marked sign-off come from ``signoff run signoff/tfc.toml`` at the commit named above, run on 2026-12-23 with the model on its path. The rows marked make temperature-sweep come from the last recorded sweep (``results/temperature_sweep.txt``), made before the model's supply curves and the estimated routes between cells, and were not made again. The wake-up stretch goal of 5 µs is missed at slow_cold (7.38 µs) and slow_cold_high (5.61 µs), where the CTAT loop settles slowly. The binding limit is 20 µs.
+The rows marked sign-off come from ``signoff run signoff/tfc.toml`` at the commit named above, run on 2026-12-23 with the model on its path. The rows marked make temperature-sweep come from the recorded sweep (``results/temperature_sweep.txt``), made with R1's fixed part on R2's law, the model's supply curves and the estimated routes between cells. Over 0 to 70 °C the error after the fit misses the 0.3 °C aim of the plain mode at every corner, mostly through the comparator loop's delays, as the design notes explain ("Parts of the error after the fit over 0 to 70 °C"). The wake-up stretch goal of 5 µs is missed at slow_cold (7.38 µs) and slow_cold_high (5.61 µs), where the CTAT loop settles slowly. The binding limit is 20 µs.
 
 Conversion timing
 -----------------
@@ -312,24 +324,24 @@ A count is one rising edge of clk_out in the window, so with a 5 ms window one c
      - Counts per °C
      - °C per count
    * - tt
-     - 96.9
-     - 0.0103
+     - 92.1
+     - 0.0109
    * - slow_cold
-     - 75.7
-     - 0.0132
+     - 72.0
+     - 0.0139
    * - slow_cold_high
-     - 75.6
-     - 0.0132
+     - 71.9
+     - 0.0139
    * - fast_hot
-     - 127.4
-     - 0.0078
+     - 121.0
+     - 0.0083
 
 A longer window gives proportionally more counts per °C. The quantisation of the two calibration counts and of the reading is included in the model's inaccuracy figure.
 
 Reference and supply
 --------------------
 
-The swing ΔV is vref/3 while I_tot does not depend on vref, so the count scales nearly as 1/vref, and a change of vref between calibration and use reads directly as temperature. The model gives −0.078 to −0.075 °C for each mV of vref at 37 °C over the four corners, so vref must hold within about 1.3 mV over the life of a calibration to keep this error within 0.1 °C. Its drift over 30 to 45 °C enters in the same ratio, but only the part that is not linear in temperature survives the fit.
+The swing ΔV is vref/3 while I_tot does not depend on vref, so the count scales nearly as 1/vref, and a change of vref between calibration and use reads directly as temperature. The model gives −0.081 to −0.076 °C for each mV of vref at 37 °C over the four corners, so vref must hold within about 1.2 mV over the life of a calibration to keep this error within 0.1 °C. Its drift over 30 to 45 °C enters in the same ratio, but only the part that is not linear in temperature survives the fit.
 
 The supply enters through the comparator's delays and the output resistance of the mirrors. The model carries the supply terms of its blocks as curves over temperature, from block simulations at the corner's vdd and at the other end of the range at every temperature it simulates. From 1.62 to 1.98 V at 37 °C it gives a clock change of −0.018 % at tt, +0.226 % at slow_cold and slow_cold_high and −0.180 % at fast_hot. At slow_cold it predicts +0.251, +0.234, +0.215 and +0.197 % at 30, 35, 40 and 45 °C, where the recorded transistor sweeps at 1.62 and 1.98 V give +0.245, +0.230, +0.215 and +0.194 % (``signoff sim signoff/tfc.toml model`` at each corner and ``python -m model.supply`` against ``results/temperature_sweep.txt``, model, before the wiring estimates between cells). The steepest slope is 0.71 °C per volt (0.71 m°C per mV) at slow_cold near 1.62 V, so vdd must hold within about 140 mV between calibration and use to keep this error within 0.1 °C, and over the whole supply range the error is at most 0.23 °C. The supply bench gives a period change of 0.009 % from 1.62 to 1.98 V at tt, and the supply row is judged at tt only. At the sf corners the comparator's delay moves by 0.64 ns from 1.62 to 1.98 V (``results/crossings.txt``), 0.12 % of the 520 ns period there.
 
@@ -338,7 +350,7 @@ The count of a window is N_ref f_osc/f_ref, so the reading moves by −0.98 to �
 Noise
 -----
 
-The model estimates the noise of one 5 ms reading from .noise spectra of the core, the mirror and the comparator at each corner's operating point, the PNP flicker and the thermal noise of the poly resistors included, integrated from 0.1 Hz up, so drift slower than 10 s is not included. One reading carries 0.045 to 0.046 °C rms at 37 °C over the four corners, beside a count step of 0.0078 to 0.0132 °C. Most of it is low-frequency noise of the core and its mirror. The comparator's share, with each decision error also setting the height of the next ramp, is about 0.001 °C rms. Because the noise is 1/f, averaging helps slowly: a calibration point averaged over 1, 16, 100 and 200 conversions carries 0.046, 0.032, 0.023 and 0.018 °C rms at tt. These are estimates from small-signal spectra (``signoff sim signoff/tfc.toml model`` at each corner, ``make model-seeds``). No transient noise run has been made.
+The model estimates the noise of one 5 ms reading from .noise spectra of the core, the mirror and the comparator at each corner's operating point, the PNP flicker and the thermal noise of the poly resistors included, integrated from 0.1 Hz up, so drift slower than 10 s is not included. One reading carries 0.045 to 0.046 °C rms at 37 °C over the four corners, beside a count step of 0.0083 to 0.0139 °C. Most of it is low-frequency noise of the core and its mirror. The comparator's share, with each decision error also setting the height of the next ramp, is about 0.001 °C rms. Because the noise is 1/f, averaging helps slowly: a calibration point averaged over 1, 16, 100 and 200 conversions carries 0.046, 0.032, 0.023 and 0.018 °C rms at tt. These are estimates from small-signal spectra (``signoff sim signoff/tfc.toml model`` at each corner, ``make model-seeds``). No transient noise run has been made.
 
 What was not run
 ----------------

@@ -42,7 +42,7 @@ The figures below come from a clean-clone run of `.ci/run` (which runs `signoff 
 
 Every binding row is met, and the inaccuracy stretch of 0.2 °C too. The wake-up stretch goal of 5 µs is missed at slow_cold and slow_cold_high, where the CTAT loop settles slowly (design notes, "Wake-up at slow_cold and the CTAT loop"), and stays listed in `signoff/pending`. wakeup is the worse of a cold wake and a wake after 10 µs of power-down that followed a run, and powerdown_current the worse of the current before the first run and after a run. Every figure taken from a running clock requires its last ten periods to lie within 0.2 % of their mean. The system bench runs clk_ref at 4 MHz with blank_cycles 40 and a 50-cycle window, takes the window from the clk_ref edges, and counts the clk_out edges that the synchroniser admits. The model's agreement is 0.05 to 0.06 % because its ramp block leaves out the estimated routes of tfc_top.
 
-R1's fixed part has since been rebuilt of R2's units (design notes, "R1 on R2's temperature law"). The oscillator and sensitivity benches at the four corners then give 1.870, 1.447, 1.450 and 2.488 MHz and 0.984, 0.994, 0.991 and 0.973 %/°C, and ten seeds at tt give 1.41 to 2.20 MHz (`signoff sim signoff/tfc.toml oscillator sensitivity`). The other rows of the table were not run again after that change.
+R1's fixed part has since been rebuilt of R2's units (design notes, "R1 on R2's temperature law"). The oscillator and sensitivity benches at the four corners then give 1.870, 1.447, 1.450 and 2.488 MHz and 0.984, 0.994, 0.991 and 0.973 %/°C, and ten seeds at tt give 1.41 to 2.20 MHz (`signoff sim signoff/tfc.toml oscillator sensitivity`). The other rows of the table were not run again after that change. The temperature sweep on the new string (`results/temperature_sweep.txt`) reads −1.19 to −1.44 °C at 0 °C and −0.98 to −1.13 °C at 70 °C after the 32/42 °C fit over the four corners, against the 0.3 °C aim of the plain mode. About −0.5 °C of it is I_tot's own curvature and most of the rest the comparator loop's delays, whose share of the period grows with temperature. No law or value of R1 that the kit's resistors can give meets the aim (design notes, "Parts of the error after the fit over 0 to 70 °C").
 
 The drawn cells pass their own configurations (SIGNOFF PASS in the same run), each with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match and one row at the four corners:
 
@@ -54,7 +54,7 @@ The drawn cells pass their own configurations (SIGNOFF PASS in the same run), ea
 
 The layout of the three cells is rendered in `doc/layout.png`, by `make layout`.
 
-The model also estimates the noise of a 5 ms reading from .noise spectra (0.045 to 0.046 °C rms over the corners), the noise that a calibration point of 100 averaged conversions freezes into the part (0.023 °C rms), the reading's sensitivity to vref (−0.075 to −0.078 °C per mV) and to clk_ref (−0.99 °C per %), from the model bench at each corner. The counts per °C of a 5 ms window (96.9 at tt) come from the last `make temperature-sweep`, which was made before the model's supply curves. The datasheet, `doc/datasheet.rst`, gives the design, the pins, the electrical characteristics over the corners, the conversion timing, wake-up, the trim procedure, the resolution, the reference and supply needs and the noise, and says what was not run.
+The model also estimates the noise of a 5 ms reading from .noise spectra (0.045 to 0.046 °C rms over the corners), the noise that a calibration point of 100 averaged conversions freezes into the part (0.023 °C rms), the reading's sensitivity to vref (−0.075 to −0.078 °C per mV) and to clk_ref (−0.99 °C per %), from the model bench at each corner. The counts per °C of a 5 ms window (92.1 at tt) come from `make temperature-sweep` on R1's new string. The datasheet, `doc/datasheet.rst`, gives the design, the pins, the electrical characteristics over the corners, the conversion timing, wake-up, the trim procedure, the resolution, the reference and supply needs and the noise, and says what was not run.
 
 ## Using it
 
