@@ -3,7 +3,7 @@ CONFIG := signoff/tfc.toml
 
 VENV := build/venv
 
-.PHONY: all oscillator test signoff run-times sim-% trim-slowest trim-slowest-table trim-fastest trim-sweep loop-margins layout crossings crossings-table mismatch wake-plots wake-figure logic flow temperature-sweep model-seeds model-plots lock clean
+.PHONY: all oscillator test resistor-law signoff run-times sim-% trim-slowest trim-slowest-table trim-fastest trim-sweep loop-margins layout crossings crossings-table mismatch wake-plots wake-figure logic flow temperature-sweep temperature-sweep-table model-seeds model-plots lock clean
 
 all: oscillator
 
@@ -152,32 +152,64 @@ wake-figure: $(VENV)/installed
 	$(VENV)/bin/python benches/plot_wake.py build/wake_nodes doc/wakeup.png \
 	  --datasheet tt_temp_37.0 slow_cold_temp_0.0 fast_hot_temp_70.0 --window 1.5e-6 10e-6
 
-# transistor clock from 0 to 70 C at the four corners beside the model's curve, recorded with its misses
+# transistor clock from 0 to 70 C at the four corners beside the model's curve, with the parts of its error, recorded with its misses
 # one signoff sim makes both, so the transistors and the model share one netlist of the cells
 comma := ,
 SWEEP_CORNERS := tt,slow_cold,slow_cold_high,fast_hot
-SWEEP_TEMPS := 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70
+SWEEP_TEMPS := 0 5 10 15 20 25 30 32 35 40 42 45 50 55 60 65 70
 MODEL_PATH := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
+
+SWEEP_NOTE ?= one signoff sim for all corners
 
 temperature-sweep: $(VENV)/installed
 	mkdir -p build/temperature_sweep results
 	status=0; \
 	$(MODEL_PATH) signoff sim benches/sweeps.toml model_span --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) \
 	  --out build/temperature_sweep/run > build/temperature_sweep/run.log 2>&1 || status=$$?; \
+	echo $$status > build/temperature_sweep/status; \
+	$(MAKE) --no-print-directory temperature-sweep-table || status=1; \
+	exit $$status
+
+# the record, from build/temperature_sweep/run, run.log and status of the last sweep
+temperature-sweep-table: $(VENV)/installed
+	status=$$(cat build/temperature_sweep/status) || status=1; \
 	$(VENV)/bin/python -m model.sweep build/temperature_sweep/run --corners $(subst $(comma), ,$(SWEEP_CORNERS)) \
 	  --temps $(SWEEP_TEMPS) > build/temperature_sweep/table.txt 2> build/temperature_sweep/table.err || status=1; \
+	$(VENV)/bin/python -m model.parts build/temperature_sweep/run --corners $(subst $(comma), ,$(SWEEP_CORNERS)) \
+	  > build/temperature_sweep/parts.txt 2>&1 || status=1; \
 	for corner in slow_cold slow_cold_high; do \
 	  echo "# the model of $$corner from 1.62 to 1.98 V beside the transistor clocks of slow_cold and slow_cold_high"; \
 	  $(VENV)/bin/python -m model.supply build/temperature_sweep/table.txt \
 	    build/temperature_sweep/run/spec/model_span/$$corner/supply_curve.txt --low slow_cold --high slow_cold_high || status=1; \
 	  echo; \
 	done > build/temperature_sweep/supply.txt 2>&1; \
-	{ echo "# make temperature-sweep: signoff sim benches/sweeps.toml model_span --corner $(SWEEP_CORNERS) --samples 0"; \
-	  echo "# mid trim codes, from power-down at each temperature, drawn cells extracted and the others schematic,"; \
-	  echo "# the model's oscillator blocks from 0 to 70 C at every supply, exit status $$status"; \
+	{ echo "# make temperature-sweep: signoff sim benches/sweeps.toml model_span --corner $(SWEEP_CORNERS) --samples 0,"; \
+	  echo "# $(SWEEP_NOTE), mid trim codes, from power-down at each temperature, drawn cells extracted and the others"; \
+	  echo "# schematic, the model's oscillator blocks from 0 to 70 C at every supply, exit status $$status"; \
 	  echo; cat build/temperature_sweep/table.txt; echo; cat build/temperature_sweep/table.err; \
 	  cat build/temperature_sweep/supply.txt; \
+	  echo "# python -m model.parts: the error after the fit split into I_tot's own and the law of each"; \
+	  echo "# oscillator block added in turn, from the model's block records, and R1's laws tried on it"; \
+	  cat build/temperature_sweep/parts.txt; \
 	  echo "# signoff sim"; cat build/temperature_sweep/run.log; } > results/temperature_sweep.txt; \
+	exit $$status
+
+# fitted laws of r1 and r2 and the curvature of i_tot from core operating points at the four corners, recorded
+LAW_RESULT ?= results/resistor_law.txt
+LAW_NOTE ?= cells of this commit
+
+resistor-law: $(VENV)/installed
+	mkdir -p build/resistor_law results
+	status=0; \
+	signoff sim benches/sweeps.toml resistor_law --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/resistor_law/run > build/resistor_law/run.log 2>&1 || status=$$?; \
+	$(VENV)/bin/python -m model.law build/resistor_law/run --corners $(subst $(comma), ,$(SWEEP_CORNERS)) \
+	  > build/resistor_law/table.txt 2>&1 || status=1; \
+	{ echo "# make resistor-law: signoff sim benches/sweeps.toml resistor_law --corner $(SWEEP_CORNERS) --samples 0"; \
+	  echo "# $(LAW_NOTE), mid trim codes, drawn cells extracted and the others schematic, exit status $$status"; \
+	  echo "# tc1 and tc2 fitted around 37 C over 0 to 70 C; i_tot error is the reading error after the"; \
+	  echo "# 32/42 C fit if the clock followed i_tot alone"; \
+	  echo; cat build/resistor_law/table.txt; } > $(LAW_RESULT); \
 	exit $$status
 
 # the model over 20 mismatch seeds at tt, every seed recorded
@@ -192,7 +224,7 @@ model-seeds: $(VENV)/installed
 	  cat build/model_seeds/run.log; echo; cat build/model_seeds/table.err; cat build/model_seeds/table.txt; } > results/model_seeds.txt; \
 	exit $$status
 
-# doc/temperature_sweep.png and doc/model_seeds.png from the two records above
+# doc/temperature_sweep.png, doc/temperature_error.png and doc/model_seeds.png from the two records above
 model-plots: $(VENV)/installed
 	$(VENV)/bin/python -m model.plots results/temperature_sweep.txt results/model_seeds.txt doc
 

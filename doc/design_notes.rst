@@ -344,3 +344,231 @@ Counts at one window phase and the comparator's jitter
 ------------------------------------------------------
 
 The model took every count with its window opening just after a clock edge, so the truncation of both calibration counts and of the reading had the same bias, which the fit largely removed. Each count now opens at its own phase, drawn from a generator seeded by the sample, and the worst reading error then includes nearly one count. The comparator's jitter was taken as the decision's own time error, but a late decision at V_H also raises the peak, which the falling ramp needs as long again to undo, so each decision error moves every later edge by ΔV (1/S_ch + 1/S_dis). At tt the comparator's share of one count is now 0.0010 °C rms. ΔV_BE comes from the core's own operating points, so a mismatch sample carries its own pair and mirror. A lone 1:8 pair of the kit's units stays as a reference. Over 20 seeds the core departs from it by at most 1.1 mV. The first version refused a core that departed by more than 2 mV, and signoff then took the planted Q2 fault (a 1:7 pair, 3.99 mV away) as a run that gave no value rather than a failed row, so the fault was not caught (clean-clone ``.ci/run`` at 426a588). Beyond 2 mV the departure is no mismatch of a 1:8 pair, so the model now keeps the pair's own law there and says so on its error output. Under the planted fault the model's period is then 528.0 ns against 613.3 ns on transistors at tt, a period error of 13.9 % (``signoff sim signoff/tfc.toml model --corner tt --samples 0`` on a patched copy).
+
+R1 on R2's temperature law
+--------------------------
+
+After the two-point fit at 32 and 42 °C the recorded sweep of the signed-off macro read −0.93 to −1.17 °C at 0 °C and −0.74 to −0.87 °C at 70 °C. The plan put most of that on R1, built of 21 short res_high_po units (1.41/1.21 µm) in series and 2 % steps of two such units in parallel, with a tc2 of 5.6 ppm/K² against R2's 1.2. That figure holds for the per-device res_high_po model, whose head (the contact end, about 221 Ω for a 1.41 µm unit, 40 % of a short unit and 4 % of an R2 unit) has tc1 −430 ppm/K and tc2 12 ppm/K². The combined model set that signoff includes gives the head no temperature coefficient at all, and both sets give the body 514 ppm/K and 1.22 ppm/K². The kit's resistor corners also move heads and bodies by different amounts. With short units R1's law, and with it K's temperature law and its corner, rested on the part of the model that the kit's two sets disagree on.
+
+R1's fixed part is now two R2 units (1.41/23.7 µm) in series and one step pair, and the 15 steps stay two short units in parallel (279 Ω at tt). The operating points of the core from 0 to 70 °C at mid codes (``make resistor-law``, in ``results/resistor_law_before.txt`` for the signed-off core and ``results/resistor_law.txt``) give, with tc1 and tc2 fitted around 37 °C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - R1 tc1, tc2
+     - R2 tc1, tc2
+     - K over the corners
+     - I_tot curvature
+     - I_tot's own error at 0 and 70 °C
+   * - Signed off
+     - 316 to 321 ppm/K, 0.73 ppm/K²
+     - 508 to 509 ppm/K, 1.17 ppm/K²
+     - 21.46 to 21.73
+     - −2.2 to −2.5 ppm/K²
+     - −0.23 to −0.27, −0.25 to −0.30 °C
+   * - R1 on R2's law
+     - 474 to 476 ppm/K, 1.09 ppm/K²
+     - 508 to 509 ppm/K, 1.17 ppm/K²
+     - 21.49 to 21.54
+     - −3.9 to −4.2 ppm/K²
+     - −0.45 to −0.48, −0.43 to −0.47 °C
+
+I_tot's own error is the reading error after the fit if the clock followed I_tot alone. Under the sign-off's model set R1's short units carried the body's coefficients diluted by their heads, so R1 had the lower tc1 and tc2, and the change makes I_tot more concave. A falling 1/R1 multiplies the rising V_PTAT, so a higher tc1 of R1 bends I_P down. With the per-device head law (the same deck at tt, run by hand on a copy of the kit's resistor models whose head model carries tc1 −430 ppm/K and tc2 12 ppm/K²) R1 goes from tc1 216 ppm/K and tc2 5.49 ppm/K² to 448 ppm/K and 2.32 ppm/K², and I_tot's own error at 0 °C from −1.20 to −0.66 °C. The change was kept. It makes the result depend far less on the head's law, and K now moves by 0.2 % over the corners against 1.3 % before. Under the sign-off's set it costs about 0.2 °C at both ends of the range.
+
+The steps' heads are about 7 % of R1 at mid code. Under the sign-off's set they leave R1 at tc2 1.09 against R2's 1.17 ppm/K², which moves the error after the fit by less than 0.02 °C. Under the per-device head law they leave 2.32 against R2's 1.63 ppm/K², about −0.2 °C at 0 and at 70 °C beyond an R1 entirely on R2's law. A 279 Ω step on R2's law at the same width needs about eight 8.6 µm units in parallel (a 10 % head share), 120 units for the string, so the steps stay short.
+
+Two R2 units alone are 11.53 kΩ at tt against 11.72 kΩ for the 21 short units, which raised K to 21.9. The core sweep, scaled by the oscillator's recorded transfer, put the clock 3 % higher (2.60 MHz at fast_hot) and the sensitivity about 0.06 %/°C lower. Dropping one R2 unit instead would have kept the slow corners but left fast_hot at about 2.54 MHz. The step pair in the fixed part brings K to 21.53 at tt. ``signoff sim signoff/tfc.toml oscillator`` and ``sensitivity`` at the four corners then give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency at 37 °C, before
+     - After
+     - Sensitivity, before
+     - After
+   * - tt
+     - 1.893 MHz
+     - 1.870 MHz
+     - 1.007 %/°C
+     - 0.984 %/°C
+   * - slow_cold
+     - 1.476 MHz
+     - 1.447 MHz
+     - 1.011 %/°C
+     - 0.994 %/°C
+   * - slow_cold_high
+     - 1.479 MHz
+     - 1.450 MHz
+     - 1.007 %/°C
+     - 0.991 %/°C
+   * - fast_hot
+     - 2.481 MHz
+     - 2.488 MHz
+     - 1.008 %/°C
+     - 0.973 %/°C
+
+The clock keeps 17.1 % below 3 MHz at fast_hot (17.3 % before), but slow_cold now sits 20.6 % above 1.2 MHz against 23.0 %, and the sensitivity is 0.173 %/°C above its 0.8 %/°C limit against 0.207 %/°C. Both margins shrink because R1's higher tc1 lowers the sensitivity, and because K no longer falls at fast_hot, which widens the ratio of the fastest to the slowest corner from 1.68 to 1.72. No K serves both, because a 2 % step of K moves the clock by about 4 % and the sensitivity by about 0.033 %/°C in opposite directions. Ten mismatch seeds at tt give a mean ± 3σ of 1.41 to 2.20 MHz (σ 7.4 %), against 1.54 to 2.15 MHz in the sign-off run. R1's own mismatch, from the kit's Pelgrom terms for head and body, falls from about 0.46 to 0.30 % σ, so the wider spread does not come from R1, and with ten seeds σ is known to about ±25 %.
+
+The trim pair limit keeps trim_r1 = 11 with trim_r2 = 0 as the slowest permitted pair. From the resistances of the sweep, its K at slow_cold is 17.29 against 17.43 before (17.27 against 17.36 at tt, 17.24 against 17.22 at fast_hot). At slow_cold and 0 °C, where the nominal circuit ran that pair at 0.355 MHz, about 0.39 of the mid-code clock, K·V_PTAT − V_BE falls by about 7 %, which takes the slowest of the 20 recorded seeds from 0.191 to about 0.18 MHz, still above the 0.136 MHz that the sample guard covers. ``make trim-slowest`` has not been run again on the new string.
+
+Parts of the error after the fit over 0 to 70 °C
+-------------------------------------------------
+
+With R1 on R2's law the transistor clock reads −1.19 to −1.44 °C at 0 °C and −0.98 to −1.13 °C at 70 °C after the 32/42 °C fit over the four corners, against the 0.3 °C that curv low aims at. The signed-off string gave −0.93 to −1.17 °C and −0.75 to −0.88 °C in a sweep made before the wiring estimates between cells. Of the difference, the model's blocks of this run put 0.18 to 0.19 °C at 0 °C and 0.14 to 0.15 °C at 70 °C on R1's law (the table of R1's laws below). The model's own curve lies within 0.06 °C of the transistors everywhere.
+
+``python -m model.parts`` splits the error from the model's block records of the same run. It starts from a clock that follows I_tot alone, from the core's operating points, and then adds the temperature law of each oscillator block in turn, with every figure not yet added held at its 37 °C value. The parts therefore add up exactly to the error of the model's blocks, and the difference to the transistor clock is what the blocks leave out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, °C after the fit
+     - tt, 0 °C
+     - tt, 70 °C
+     - slow_cold, 0 °C
+     - slow_cold, 70 °C
+     - slow_cold_high, 0 °C
+     - slow_cold_high, 70 °C
+     - fast_hot, 0 °C
+     - fast_hot, 70 °C
+   * - I_tot's own curvature
+     - −0.511
+     - −0.476
+     - −0.511
+     - −0.486
+     - −0.514
+     - −0.480
+     - −0.499
+     - −0.451
+   * - Loop delays at their 37 °C values
+     - −1.072
+     - −0.760
+     - −1.082
+     - −0.766
+     - −0.892
+     - −0.638
+     - −1.223
+     - −0.863
+   * - Loop delays' own temperature law
+     - 0.350
+     - 0.238
+     - 0.530
+     - 0.340
+     - 0.252
+     - 0.144
+     - 0.299
+     - 0.196
+   * - Mirror's charge and discharge ratios
+     - −0.030
+     - −0.015
+     - −0.048
+     - −0.064
+     - −0.009
+     - −0.017
+     - 0.004
+     - 0.004
+   * - C_T
+     - −0.008
+     - −0.006
+     - −0.004
+     - −0.003
+     - −0.005
+     - −0.003
+     - −0.008
+     - −0.003
+   * - Ladder span V_H − V_L
+     - −0.067
+     - −0.033
+     - −0.119
+     - −0.003
+     - −0.122
+     - 0.004
+     - −0.072
+     - −0.028
+   * - Model blocks together
+     - −1.339
+     - −1.052
+     - −1.234
+     - −0.982
+     - −1.291
+     - −0.990
+     - −1.500
+     - −1.145
+   * - Model's own curve
+     - −1.334
+     - −1.054
+     - −1.241
+     - −0.976
+     - −1.277
+     - −0.997
+     - −1.491
+     - −1.152
+   * - Transistors
+     - −1.297
+     - −1.031
+     - −1.191
+     - −0.982
+     - −1.221
+     - −0.976
+     - −1.444
+     - −1.126
+   * - Transistors beyond the model blocks
+     - 0.042
+     - 0.021
+     - 0.044
+     - 0.001
+     - 0.070
+     - 0.014
+     - 0.056
+     - 0.018
+
+Most of the error comes from the comparator loop, not from I_tot. The loop delays (8.4 ns at V_H and 10.8 ns at V_L at tt and 37 °C) hold about the same time in every period while the ramps shorten as the current rises, so their share of the period grows from 4.7 % at 0 °C to 8.9 % at 70 °C at tt (5.3 to 10.3 % at fast_hot). With the delays fixed at their 37 °C values this alone gives −0.89 to −1.22 °C at 0 °C. The delays' own law gives 0.25 to 0.53 °C of it back, because the comparator's bias follows the core (I_comp 1.80, 2.01 and 2.19 µA at 0, 37 and 70 °C at tt) and the delay at V_L falls from 11.9 to 10.1 ns over the range. A delay that scaled with the period would leave only I_tot's own error, about −0.5 °C at both ends at every corner. The mirror's ratios, C_T and the ladder together leave at most 0.17 °C. Adding the delays last instead of first changes their parts by less than 0.01 °C at tt.
+
+The relative curvature of f/I_tot alone is +1.9 ppm/K² at tt, which is the sign that the plan gave for the oscillator. The error after a fit of count against temperature follows the curvature of f itself, −9.8 ppm/K² at tt, and there the product of I_tot's rising slope (1.05 %/°C) and the falling slope of f/I_tot (−0.068 %/°C, the delays' growing share) contributes −7.2 ppm/K², more than either curvature.
+
+No value or law of R1 within reach of the string brings the error to 0.3 °C. The same blocks with I_tot recomputed for another R1 (V_BE moved by V_T ln of the change of I_P, the oscillator kept) give at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - R1
+     - tc1, tc2
+     - Error at 0 °C
+     - Error at 70 °C
+     - Clock at 37 °C
+     - Sensitivity
+   * - Present law, R1 4 % lower
+     - 475 ppm/K, 1.09 ppm/K²
+     - −1.333 °C
+     - −1.059 °C
+     - +8.4 %
+     - 0.920 %/°C
+   * - Present law
+     - 475 ppm/K, 1.09 ppm/K²
+     - −1.339 °C
+     - −1.052 °C
+     - 1.87 MHz
+     - 0.984 %/°C
+   * - Present law, R1 4 % higher
+     - 475 ppm/K, 1.09 ppm/K²
+     - −1.343 °C
+     - −1.045 °C
+     - −7.8 %
+     - 1.055 %/°C
+   * - Law of the signed-off short units
+     - 320 ppm/K, 0.73 ppm/K²
+     - −1.153 °C
+     - −0.907 °C
+     - +0.0 %
+     - 1.016 %/°C
+   * - No temperature coefficient
+     - 0, 0
+     - −0.782 °C
+     - −0.605 °C
+     - +0.0 %
+     - 1.080 %/°C
+
+A 4 % change of R1, two trim steps and about 8 % of clock, moves the error by less than 0.01 °C at every corner. An R1 without any temperature coefficient would still leave −0.67 to −0.96 °C at 0 °C. With tc2 at zero, R1 would need a tc1 between −1370 and −1020 ppm/K to meet 0.3 °C at all four corners (−1530 to −730 ppm/K at tt alone). Every resistor body in the sign-off's model set has a positive tc1 and its poly heads have none, so no string of the kit's resistors gives R1 that law, and the error is left for the curvature-corrected mode. That mode must bend the clock up by 1.2 to 1.4 °C at 0 °C and 1.0 to 1.1 °C at 70 °C, and the shape it needs is set by the loop delays' share of the period as much as by V_BE.
+
+The runs, each with the model bench on the path, were ``signoff sim benches/sweeps.toml model_span --samples 0`` with ``--corner tt -j 1 --out build/temperature_sweep/run``, ``--corner slow_cold -j 1 --out build/temperature_sweep/run_slow_cold`` and ``--corner slow_cold_high,fast_hot -j 2 --out build/temperature_sweep/run_rest``. The folders of the other three corners were linked under the first run folder, the three logs joined, and ``make temperature-sweep-table`` wrote ``results/temperature_sweep.txt``, whose exit status of 1 is the missed 0.3 °C aim. The parts come from the model bench's ramp records at 0, 10, 20, 30, 37, 45, 55 and 70 °C and its core operating points, so between those temperatures they follow the spline through the ramp figures. ``make temperature-sweep`` as one command, ``make model-seeds`` on this string, and the parts under the per-device head law were not run.
