@@ -3,6 +3,7 @@ tfc ota and comparator input offsets at the core operating point, mid trim codes
 .include loop.inc
 
 vdd vdd 0 {vdd}
+bthermal thermal 0 v = 8.617333e-5*(temper + 273.15)
 
 .control
 set num_threads=1
@@ -12,6 +13,15 @@ op
 let ota1_offset_mv = 1000*(v(xcore.sense1)-v(qa))
 let ota2_offset_mv = 1000*(v(xcore.sense2)-v(xcore.qb))
 print ota1_offset_mv ota2_offset_mv
+
+* ptat mirror
+* m1 feeds q1 and m2 feeds the q2 array through r1, so their current ratio adds V_T ln(I_M1/I_M2) to
+* V_PTAT, in series with ota1's offset
+let m1_current = @m.xcore.xm1_1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xm1_2.msky130_fd_pr__pfet_01v8_lvt[id]
+let m2_current = @m.xcore.xm2_1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xm2_2.msky130_fd_pr__pfet_01v8_lvt[id]
+let ptat_ratio_error_pct = 100*(m2_current/m1_current - 1)
+let mirror_vptat_mv = 1000*v(thermal)*ln(m1_current/m2_current)
+print ptat_ratio_error_pct mirror_vptat_mv
 
 * comparator trip points
 * v_cap ramps 60 mv in 20 us through each threshold, so the comparator's delay moves a trip by

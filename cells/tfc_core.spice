@@ -12,11 +12,12 @@ xq2_7 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_8 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * ptat mirror
-* lvt unit keeps the gate line near vdd - 0.75 v, 4/4 um for matching and output resistance
-xm1_1 qa g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xm1_2 qa g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xm2_1 r1t15 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xm2_2 r1t15 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 4/16 um lvt units: 10.89 mV um over sqrt(64 um2) is 1.36 mV of V_T per unit, and the long channel
+* holds g_m/I_D near 4 /V, so each unit moves the m1:m2 ratio by about 0.5 % sigma
+xm1_1 qa g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xm1_2 qa g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xm2_1 r1t15 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xm2_2 r1t15 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * r1 string
 * a 2 % step is two units in parallel, so every r1 unit is one size
@@ -305,17 +306,20 @@ xota2 vdd vss sense2 qb g3o pbias pbias pd pdb tfc_ota cside=70 rlength=70
 xm3 r2t15 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * summing node
-* two m1 units copy i_p, the m3 unit and an nmos 1:1 mirror copy i_c
-xmp_copy1 itot g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmp_copy2 itot g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* two m1 units copy i_p, the m3 unit and an nmos 1:1 mirror copy i_c.
+* i_p is 2.2 times i_tot, so the copy units are the m1 unit, whose ratio error is amplified 2.2 times.
+* the nmos pair is 4/16 um: 3.36 mV um over sqrt(64 um2) is 0.42 mV of V_T, and at g_m/I_D of
+* about 7 /V each device moves i_c by 0.3 % sigma, 0.35 % of i_tot
+xmp_copy1 itot g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmp_copy2 itot g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmc_copy nc g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmc_diode nc nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmc_sink itot nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmc_diode nc nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmc_sink itot nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xoff_nc nc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * comparator bias
 * one m1 unit, i_p/2
-xmp_half icomp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmp_half icomp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * estimated wire load
 cw_qa qa vss 2f
