@@ -298,7 +298,8 @@ xs2sw4_0_hp s2m3_1 t2_3_b sense2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.
 * error amplifiers
 * ota2 gets the larger capacitor, because the ctat loop has up to eighteen times the core loop's gain.
 * each nulling resistor is set against its loop, and a longer one lifts the gain above the zero over unity
-xota1 vdd vss sense1 qa g1o pbias pbias pd pdb tfc_ota cside=35 rlength=80
+* ota1 takes the longer input pair, because an offset there moves i_tot about 20 times more than one in ota2
+xota1 vdd vss sense1 qa g1o pbias pbias pd pdb tfc_ota cside=35 rlength=80 pairl=16
 xota2 vdd vss sense2 qb g3o pbias pbias pd pdb tfc_ota cside=70 rlength=70
 
 * ctat branch
