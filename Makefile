@@ -105,7 +105,8 @@ crossings-table:
 # twenty fixed mismatch seeds, every sample recorded
 MISMATCH_TABLES := "tt oscillator freq_mhz" "tt sensitivity pct_per_c" "tt comparator delay_ns delay_rise_ns delay_fall_ns" \
   "tt wakeup settle_us settle1_us settle2_us" \
-  "tt offsets ota1_offset_mv mirror_vptat_mv ptat_ratio_error_pct ota2_offset_mv comparator_offset_low_mv comparator_offset_high_mv" \
+  "tt offsets ota1_offset_mv mirror_vptat_mv ptat_ratio_error_pct ip_copy_error_pct ic_copy_error_pct ic_sink_error_pct \
+    itot_ua charge_gain discharge_gain ota2_offset_mv comparator_offset_low_mv comparator_offset_high_mv ota1_gain_db ota2_gain_db" \
   "slow_cold_high wakeup settle_us settle1_us settle2_us"
 
 mismatch: $(VENV)/installed

@@ -12,12 +12,13 @@ xq2_7 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_8 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * ptat mirror
-* 4/16 um lvt units: 10.89 mV um over sqrt(64 um2) is 1.36 mV of V_T per unit, and the long channel
-* holds g_m/I_D near 4 /V, so each unit moves the m1:m2 ratio by about 0.5 % sigma
-xm1_1 qa g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xm1_2 qa g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xm2_1 r1t15 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xm2_2 r1t15 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 5/20 um lvt units in strong inversion, where a unit's current error at a fixed W/L falls as 1/L.
+* 10.89 mV um over sqrt(100 um2) is 1.09 mV of V_T a unit, and the m1:m2 ratio varies by 0.34 %
+* sigma (0.09 mV of V_PTAT). 20 um is the longest channel that the kit's model bins cover.
+xm1_1 qa g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm1_2 qa g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm2_1 r1t15 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm2_2 r1t15 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * r1 string
 * a 2 % step is two units in parallel, so every r1 unit is one size
@@ -298,8 +299,8 @@ xs2sw4_0_hp s2m3_1 t2_3_b sense2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.
 * error amplifiers
 * ota2 gets the larger capacitor, because the ctat loop has up to eighteen times the core loop's gain.
 * each nulling resistor is set against its loop, and a longer one lifts the gain above the zero over unity
-* ota1 takes the longer input pair, because an offset there moves i_tot about 20 times more than one in ota2
-xota1 vdd vss sense1 qa g1o pbias pbias pd pdb tfc_ota cside=35 rlength=80 pairl=16
+* ota1 takes the larger input pair, because an offset there moves i_tot about 20 times more than one in ota2
+xota1 vdd vss sense1 qa g1o pbias pbias pd pdb tfc_ota cside=35 rlength=80 pairw=30 pairl=20
 xota2 vdd vss sense2 qb g3o pbias pbias pd pdb tfc_ota cside=70 rlength=70
 
 * ctat branch
@@ -308,19 +309,21 @@ xm3 r2t15 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58
 
 * summing node
 * two m1 units copy i_p, the m3 unit and an nmos 1:1 mirror copy i_c.
-* i_p is 2.2 times i_tot, so the copy units are the m1 unit, whose ratio error is amplified 2.2 times.
-* the nmos pair is 4/16 um: 3.36 mV um over sqrt(64 um2) is 0.42 mV of V_T, and at g_m/I_D of
-* about 7 /V each device moves i_c by 0.3 % sigma, 0.35 % of i_tot
-xmp_copy1 itot g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmp_copy2 itot g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* i_p is 2.2 times i_tot, so a copy error of 0.25 % sigma against m1 and m2 is 0.55 % of i_tot.
+* each nmos side is two 4/20 um devices in series, which act as one 4/40 um device (0.27 mV of V_T)
+* because the kit's bins stop at 20 um. the sink copies i_c to 0.16 % sigma, 0.2 % of i_tot.
+xmp_copy1 itot g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmp_copy2 itot g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xmc_copy nc g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmc_diode nc nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmc_sink itot nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmc_diode_top nc nc nc_diode vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmc_diode_bottom nc_diode nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmc_sink_top itot nc nc_sink vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmc_sink_bottom nc_sink nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xoff_nc nc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * comparator bias
 * one m1 unit, i_p/2
-xmp_half icomp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmp_half icomp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * estimated wire load
 cw_qa qa vss 2f
@@ -332,6 +335,8 @@ cw_g3o g3o vss 5f
 cw_itot itot vss 5f
 cw_icomp icomp vss 5f
 cw_nc nc vss 2f
+cw_nc_diode nc_diode vss 1f
+cw_nc_sink nc_sink vss 1f
 cw_sense1 sense1 vss 2f
 cw_sense2 sense2 vss 2f
 cw_r1b1 r1b1 vss 2f
