@@ -14,12 +14,11 @@ xtail_bot4 tail btail tx vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=
 
 * input pair
 * four units a side, their width and length parameters. pfet_01v8_lvt matches to 10.9 mV um, so
-* 20/8 units give 0.61 mV sigma between the sides and 30/20 units 0.31 mV.
+* 20/8 units give 0.61 mV sigma between the sides.
 * weak inversion keeps g_m high against the load and leaves tail headroom, and the long channel
 * raises the first stage's output resistance, which holds the core loop's gain with the long m1/m2.
 * the pair loads each input behind the r1 and r2 tap muxes, so a larger pair costs phase margin
-* (20/16 units in ota2 gave 39 deg at fast_hot, and 30/20 units in ota1 take the core loop from
-* 61 to 53 deg at fast_hot)
+* and slows the tap at wake-up (20/16 units in ota2 gave 39 deg at fast_hot)
 xin_p1 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w={pairw} l={pairl} as={0.29*pairw} ad={0.29*pairw} ps={2*pairw+0.58} pd={2*pairw+0.58}
 xin_n1 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w={pairw} l={pairl} as={0.29*pairw} ad={0.29*pairw} ps={2*pairw+0.58} pd={2*pairw+0.58}
 xin_p2 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w={pairw} l={pairl} as={0.29*pairw} ad={0.29*pairw} ps={2*pairw+0.58} pd={2*pairw+0.58}
