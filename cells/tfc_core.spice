@@ -300,7 +300,8 @@ xs2sw4_0_hp s2m3_1 t2_3_b sense2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.
 * ota2 gets the larger capacitor, because the ctat loop has up to eighteen times the core loop's gain.
 * each nulling resistor is set against its loop, and a longer one lifts the gain above the zero over unity
 * both keep the 20/8 um pair. a larger pair in ota1 slows the r1 tap behind the tap mux, which holds
-* gate_p high after the kick, and with 20/16 or 30/20 units the clock started 9 or more us after pd fell at slow_cold
+* gate_p high after the kick: at slow_cold the clock started 6.0 us after pd fell with 20/8 units,
+* 8.8 us with 20/16 and more than 10 us with 30/20
 xota1 vdd vss sense1 qa g1o pbias pbias pd pdb tfc_ota cside=35 rlength=80
 xota2 vdd vss sense2 qb g3o pbias pbias pd pdb tfc_ota cside=70 rlength=70
 

@@ -89,23 +89,23 @@ In some sizings Newton, gmin stepping and source stepping all failed on some see
 Parts of the clock's spread
 ---------------------------
 
-After the 20/4 µm pair the clock still varied by about 6 % σ over 20 seeds at tt (1.67 to 2.13 MHz in ``results/mismatch.txt``), so the offsets bench now takes the spread apart at the core's operating point. Both thresholds come from one comparator and move together (their difference varies by 0.05 % σ), so the period follows I_tot and tfc_mirror's charge and discharge currents. The bench prints OTA1's offset, the M1:M2 ratio error and its share of V_PTAT (V_T ln(I_M1/I_M2)), the error of each copy at the summing node against the devices whose gate it shares, I_tot, and each ramp current over I_tot. A copy error reaches I_tot multiplied by that copy's current over I_tot, 2.2 for I_P and 1.2 for I_C. A fit of I_tot over the seeds gives 3.8 to 4.0 % for each mV of error in V_PTAT.
+After the 20/4 µm pair the clock still varied by about 6 % σ over 20 seeds at tt (1.67 to 2.13 MHz in ``results/mismatch.txt``), so the offsets bench now takes the spread apart at the core's operating point. Both thresholds come from one comparator and move together (their difference varies by 0.05 % σ), so the period follows I_tot and tfc_mirror's charge and discharge currents. The bench prints OTA1's offset, the M1:M2 ratio error and its share of V_PTAT (V_T ln(I_M1/I_M2)), the error of each copy at the summing node against the devices whose gate it shares, I_tot, each ramp current over I_tot and each amplifier's loaded open-loop gain. A copy error reaches I_tot multiplied by that copy's current over I_tot, 2.2 for I_P and 1.2 for I_C. A fit of I_tot over the seeds gives 3.8 to 4.0 % for each mV of error in V_PTAT.
 
-The table gives σ over the 20 seeds at tt (``signoff sim signoff/tfc.toml offsets --corner tt --samples 20``), first on the sizes of commit c4dfbc9 and then on the present ones. The rest is what a fit of I_tot on the listed parts leaves, mostly R1, R2 and OTA2.
+The table gives σ over the 20 seeds at tt (``signoff sim signoff/tfc.toml offsets --corner tt --samples 20``), first on the sizes of commit c4dfbc9 (4/16 µm mirror units and NMOS copy, 20/16 µm OTA1 pair) and then on the present ones (5/20 µm mirror units, NMOS copy of two 4/20 µm devices in series, 20/8 µm OTA1 pair). The rest is what a fit of I_tot on the listed parts leaves, mostly R1, R2 and OTA2.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - 4/16 µm mirror, 20/16 µm pair
+     - c4dfbc9
      - Share of I_tot
-     - 5/20 µm mirror, 30/20 µm pair
+     - Present
      - Share of I_tot
    * - OTA1 offset
      - 0.58 mV
      - 2.5 %
-     - 0.50 mV
-     - 2.1 %
+     - 0.70 mV
+     - 2.9 %
    * - M1:M2 ratio
      - 0.43 % (0.12 mV of V_PTAT)
      - 0.5 %
@@ -134,17 +134,19 @@ The table gives σ over the 20 seeds at tt (``signoff sim signoff/tfc.toml offse
    * - I_tot
      - 0.055 µA of 1.82 µA
      - 3.05 %
-     - 0.050 µA of 1.82 µA
-     - 2.73 %
+     - 0.062 µA of 1.82 µA
+     - 3.41 %
    * - Ramp currents of tfc_mirror
      - 2.9 % charge, 1.8 % discharge
      -
      - 3.1 % charge, 1.65 % discharge
      -
 
-In strong inversion a device's current error at a fixed current and W/L falls as 1/L, so the mirror units keep W/L = 1/4, and with it their gate drive, and take the longest channel in the kit's model bins. The continuous models of pfet_01v8_lvt and nfet_01v8 stop at L = 20.2 µm, and a first try with 6/24 µm units and a 32 µm pair stopped at every corner on "could not find a valid modelname". The units are now 5/20 µm, and the NMOS copy of I_C is two 4/20 µm devices in series a side, which act as one 4/40 µm device. OTA1's pair runs in weak inversion, where only its area counts, and is four 30/20 µm units a side (0.31 mV σ between the sides). Most of what is left of OTA1's 0.50 mV is its mirror load, about 0.4 mV. tfc_mirror was not changed, yet its charge gain's σ moved from 2.9 to 3.1 % and the correlation of I_tot with the ramp gain from +0.53 to −0.40, because a seed's draws follow the order of the devices in the netlist and the added devices redraw the others. A spread estimated from 20 seeds can therefore move by about a sixth of itself when any device is added.
+In strong inversion a device's current error at a fixed current and W/L falls as 1/L, so the mirror units keep W/L = 1/4, and with it their gate drive, and take the longest channel in the kit's model bins. The continuous models of pfet_01v8_lvt and nfet_01v8 stop at L = 20.2 µm, and a first try with 6/24 µm units and a 32 µm pair stopped at every corner on "could not find a valid modelname". The units are now 5/20 µm, and the NMOS copy of I_C is two 4/20 µm devices in series a side, which act as one 4/40 µm device. tfc_mirror was not changed, yet its charge gain's σ moved from 2.9 to 3.1 % and the correlation of I_tot with the ramp gain from +0.53 to −0.49, because a seed's draws follow the order of the devices in the netlist and the added devices redraw the others. A spread estimated from 20 seeds can therefore move by about a sixth of itself when any device is added.
 
-The larger pair on OTA1's inputs and the larger gate area on g1 cost core-loop margin. The table gives the worst margin over trim codes 0, 8 and 15 (``signoff sim signoff/tfc.toml core_loop --corner CORNER``, and the same for ctat_loop). With the old 20/16 µm pair and the new mirror the core loop gave 61.2° at fast_hot and 63.6° at slow_cold, so the mirror costs about 6° and the pair about 8°. The loaded open-loop gain at tt is 104.8 dB for OTA1 and 103.6 dB for OTA2 (offsets bench, 104.7 to 104.9 dB for OTA1 over the 20 seeds).
+Over the 20 seeds at tt (``signoff sim signoff/tfc.toml oscillator --corner tt --samples 20 -j 2``) the clock runs at 1.815 to 2.004 MHz, with a mean of 1.896 MHz and σ of 0.0526 MHz (2.77 %), against 1.914 MHz for the nominal circuit. The frequency_mismatch row gives 1.738 to 2.054 MHz for the mean and three σ. What remains is mostly outside the lines changed here: OTA1's offset, tfc_mirror's ramp currents and the copy of I_C through xmc_copy (2/8 µm, 1.4 % of I_tot).
+
+The loaded open-loop gain at tt is 104.3 dB for OTA1 and 103.6 dB for OTA2 (offsets bench, 104.2 to 104.4 dB for OTA1 over the 20 seeds). The table gives the worst phase margin over trim codes 0, 8 and 15 (``signoff sim signoff/tfc.toml core_loop --corner CORNER``, and the same for ctat_loop).
 
 .. list-table::
    :header-rows: 1
@@ -163,10 +165,10 @@ The larger pair on OTA1's inputs and the larger gate area on g1 cost core-loop m
      - 66.9°
    * - core_loop
      - present
-     - 58.8°
-     - 54.4°
-     - 64.3°
-     - 53.1°
+     - 68.0°
+     - 68.7°
+     - 72.0°
+     - 64.0°
    * - ctat_loop
      - c4dfbc9
      - 59.7°
@@ -175,14 +177,20 @@ The larger pair on OTA1's inputs and the larger gate area on g1 cost core-loop m
      - 55.8°
    * - ctat_loop
      - present
-     - 59.8°
-     - 61.0°
-     - 62.9°
-     - 55.8°
+     - 59.7°
+     - 60.8°
+     - 62.8°
+     - 55.7°
 
-Over the 20 seeds at tt (``signoff sim signoff/tfc.toml oscillator --corner tt --samples 20 -j 2``) the clock runs at 1.815 to 1.983 MHz, with a mean of 1.892 MHz and σ of 0.0463 MHz (2.45 %), against 1.914 MHz for the nominal circuit. The frequency_mismatch row gives 1.753 to 2.030 MHz for the mean and three σ. What remains is mostly outside the lines changed here: tfc_mirror's ramp currents, the copy of I_C through xmc_copy (2/8 µm, 1.4 % of I_tot) and OTA1's mirror load.
+OTA1 input pair and the start at slow_cold
+------------------------------------------
 
-The mirror units now have the W/L of xmc_copy (1/4), so the planted fault that moves xmc_copy's gate to g1 takes about half of I_P rather than I_C, which raises I_tot by only about 10 %. With the fault the oscillator gives 2.646 MHz at fast_hot and 37 °C (``signoff sim signoff/tfc.toml oscillator --corner fast_hot`` on a patched copy), inside the frequency row, so that fault is no longer caught. It already had this effect with the 4/16 µm units of commit 8b2b296. The fault and its entry are unchanged apart from the patch's context and description.
+OTA1 was given a 30/20 µm pair (0.50 mV σ for OTA1, 2.45 % σ for the clock over the 20 seeds), but its gates load the R1 tap behind the tap mux. At slow_cold and 0 °C (``signoff sim benches/probes.toml wake_nodes --schematic --corner slow_cold --at temp=0``) the tap (sense1) stays above Q1's emitter for several µs after the kick, OTA1 holds gate_p near 0.9 V, I_P stays below I_C and I_tot stays at zero. The clock's first edge came 6.0 µs after pd fell with the 20/8 µm pair, 8.8 µs with a 20/16 µm pair and more than 10 µs with the 30/20 µm pair, and with that pair the wakeup bench at slow_cold found only 10 periods in its record and gave no value. The same pair took the core loop's margin at fast_hot to 53.1°. OTA1 keeps the 20/8 µm pair, with which the wakeup bench gives 7.22 µs at slow_cold (``signoff sim signoff/tfc.toml wakeup --corner slow_cold --samples 0``). The pairw and pairl parameters of tfc_ota stay for a later choice.
+
+Planted CTAT copy fault with the new mirror units
+-------------------------------------------------
+
+The mirror units now have the W/L of xmc_copy (1/4), so the planted fault that moves xmc_copy's gate to g1 takes about half of I_P rather than I_C and raises I_tot by only about 10 %. With the fault and the 30/20 µm OTA1 pair the oscillator gave 2.646 MHz at fast_hot and 37 °C (``signoff sim signoff/tfc.toml oscillator --corner fast_hot`` on a patched copy), inside the frequency row, so the fault is not caught by that row. It already had this effect with the 4/16 µm units of commit 8b2b296. The fault and its entry are unchanged apart from the patch's context and description.
 
 Bias change from the start-up rework
 ------------------------------------
