@@ -29,8 +29,8 @@ print ptat_ratio_error_pct mirror_vptat_mv
 let ip_copy = abs(@m.xcore.xmp_copy1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xmp_copy2.msky130_fd_pr__pfet_01v8_lvt[id])
 let m3_current = abs(@m.xcore.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
 let ic_copy = abs(@m.xcore.xmc_copy.msky130_fd_pr__pfet_01v8_lvt[id])
-let ic_diode = abs(@m.xcore.xmc_diode_top.msky130_fd_pr__nfet_01v8[id])
-let ic_sink = abs(@m.xcore.xmc_sink_top.msky130_fd_pr__nfet_01v8[id])
+let ic_diode = abs(@m.xcore.xmc_diode.msky130_fd_pr__nfet_01v8[id])
+let ic_sink = abs(@m.xcore.xmc_sink.msky130_fd_pr__nfet_01v8[id])
 let ip_copy_error_pct = 100*(2*ip_copy/abs(m1_current + m2_current) - 1)
 let ic_copy_error_pct = 100*(ic_copy/m3_current - 1)
 let ic_sink_error_pct = 100*(ic_sink/ic_diode - 1)

@@ -12,13 +12,11 @@ xq2_7 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_8 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * ptat mirror
-* 5/20 um lvt units in strong inversion, where a unit's current error at a fixed W/L falls as 1/L.
-* 10.89 mV um over sqrt(100 um2) is 1.09 mV of V_T a unit, and the m1:m2 ratio varies by 0.34 %
-* sigma (0.09 mV of V_PTAT). 20 um is the longest channel that the kit's model bins cover.
-xm1_1 qa g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xm1_2 qa g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xm2_1 r1t15 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xm2_2 r1t15 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* lvt unit keeps the gate line near vdd - 0.75 v, 4/4 um for matching and output resistance
+xm1_1 qa g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xm1_2 qa g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xm2_1 r1t15 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xm2_2 r1t15 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * r1 string
 * the fixed part is two r2 units in series, so it follows r2's temperature law and corner
@@ -299,8 +297,7 @@ xq1rep4_p q1rep3 vss qa_sense vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487
 * error amplifiers
 * ota2 gets the larger capacitor, because the ctat loop has up to eighteen times the core loop's gain.
 * ota1's nulling resistor is short, because above its zero the amplifier's gain levels off at about
-* g_m1 r_z and held the core loop near unity up to the mux pole. both keep the 20/8 um pair, because
-* a larger pair in ota1 lowers the pole behind the tap mux and its replica
+* g_m1 r_z and held the core loop near unity up to the mux pole
 xota1 vdd vss sense1 qa_sense g1o pbias pbias pd pdb tfc_ota cside=35 rlength=5
 xota2 vdd vss sense2 qb g3o pbias pbias pd pdb tfc_ota cside=70 rlength=70
 
@@ -309,22 +306,17 @@ xota2 vdd vss sense2 qb g3o pbias pbias pd pdb tfc_ota cside=70 rlength=70
 xm3 r2t15 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * summing node
-* two m1 units copy i_p, the m3 unit and an nmos 1:1 mirror copy i_c.
-* i_p is 2.2 times i_tot, so a copy error of 0.25 % sigma against m1 and m2 is 0.55 % of i_tot.
-* each nmos side is two 4/20 um devices in series, which act as one 4/40 um device (0.27 mV of V_T)
-* because the kit's bins stop at 20 um. the sink copies i_c to 0.16 % sigma, 0.2 % of i_tot.
-xmp_copy1 itot g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xmp_copy2 itot g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* two m1 units copy i_p, the m3 unit and an nmos 1:1 mirror copy i_c
+xmp_copy1 itot g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmp_copy2 itot g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmc_copy nc g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmc_diode_top nc nc nc_diode vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmc_diode_bottom nc_diode nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmc_sink_top itot nc nc_sink vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmc_sink_bottom nc_sink nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmc_diode nc nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmc_sink itot nc vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xoff_nc nc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * comparator bias
 * one m1 unit, i_p/2
-xmp_half icomp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmp_half icomp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * estimated wire load
 cw_qa qa vss 2f
@@ -336,8 +328,6 @@ cw_g3o g3o vss 5f
 cw_itot itot vss 5f
 cw_icomp icomp vss 5f
 cw_nc nc vss 2f
-cw_nc_diode nc_diode vss 1f
-cw_nc_sink nc_sink vss 1f
 cw_sense1 sense1 vss 2f
 cw_qa_sense qa_sense vss 2f
 cw_sense2 sense2 vss 2f

@@ -1,4 +1,4 @@
-.subckt tfc_ota vdd vss inp inn out btail bstage pd pdb cside=30 rlength=20 pairw=20 pairl=8
+.subckt tfc_ota vdd vss inp inn out btail bstage pd pdb cside=30 rlength=20
 
 * tail, self-cascoded
 * short top device sets the cascode drop
@@ -13,20 +13,18 @@ xtail_top4 tx btail vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2
 xtail_bot4 tail btail tx vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * input pair
-* four units a side, their width and length parameters. pfet_01v8_lvt matches to 10.9 mV um, so
-* 20/8 units give 0.61 mV sigma between the sides.
-* weak inversion keeps g_m high against the load and leaves tail headroom, and the long channel
-* raises the first stage's output resistance, which holds the core loop's gain with the long m1/m2.
-* the pair loads each input behind the r1 and r2 tap muxes, so a larger pair costs phase margin
-* and slows the tap at wake-up (20/16 units in ota2 gave 39 deg at fast_hot)
-xin_p1 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w={pairw} l={pairl} as={0.29*pairw} ad={0.29*pairw} ps={2*pairw+0.58} pd={2*pairw+0.58}
-xin_n1 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w={pairw} l={pairl} as={0.29*pairw} ad={0.29*pairw} ps={2*pairw+0.58} pd={2*pairw+0.58}
-xin_p2 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w={pairw} l={pairl} as={0.29*pairw} ad={0.29*pairw} ps={2*pairw+0.58} pd={2*pairw+0.58}
-xin_n2 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w={pairw} l={pairl} as={0.29*pairw} ad={0.29*pairw} ps={2*pairw+0.58} pd={2*pairw+0.58}
-xin_p3 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w={pairw} l={pairl} as={0.29*pairw} ad={0.29*pairw} ps={2*pairw+0.58} pd={2*pairw+0.58}
-xin_n3 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w={pairw} l={pairl} as={0.29*pairw} ad={0.29*pairw} ps={2*pairw+0.58} pd={2*pairw+0.58}
-xin_p4 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w={pairw} l={pairl} as={0.29*pairw} ad={0.29*pairw} ps={2*pairw+0.58} pd={2*pairw+0.58}
-xin_n4 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w={pairw} l={pairl} as={0.29*pairw} ad={0.29*pairw} ps={2*pairw+0.58} pd={2*pairw+0.58}
+* pfet_01v8_lvt matches to 10.9 mV um, so four 20/4 units a side give 0.86 mV sigma between the sides
+* weak inversion keeps g_m high against the load and leaves tail headroom
+* the pair puts about 0.37 pf on each input, behind the r1 and r2 tap muxes, so both amplifiers
+* need larger miller capacitors than the first small pair did
+xin_p1 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xin_n1 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xin_p2 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xin_n2 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xin_p3 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xin_n3 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xin_p4 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xin_n4 dm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * mirror load
 * nfet_01v8 matches to 3.4 mV um, so two composite units a side give 0.64 mV between the sides,
