@@ -91,7 +91,7 @@ Parts of the clock's spread
 
 After the 20/4 µm pair the clock still varied by about 6 % σ over 20 seeds at tt (1.67 to 2.13 MHz in ``results/mismatch.txt``), so the offsets bench now takes the spread apart at the core's operating point. Both thresholds come from one comparator and move together (their difference varies by 0.05 % σ), so the period follows I_tot and tfc_mirror's charge and discharge currents. The bench prints OTA1's offset, the M1:M2 ratio error and its share of V_PTAT (V_T ln(I_M1/I_M2)), the error of each copy at the summing node against the devices whose gate it shares, I_tot, each ramp current over I_tot and each amplifier's loaded open-loop gain. A copy error reaches I_tot multiplied by that copy's current over I_tot, 2.2 for I_P and 1.2 for I_C. A fit of I_tot over the seeds gives 3.8 to 4.0 % for each mV of error in V_PTAT.
 
-The table gives σ over the 20 seeds at tt (``signoff sim signoff/tfc.toml offsets --corner tt --samples 20``), first on the sizes of commit c4dfbc9 (4/16 µm mirror units and NMOS copy, 20/16 µm OTA1 pair) and then on the present ones (5/20 µm mirror units, NMOS copy of two 4/20 µm devices in series, 20/8 µm OTA1 pair). The rest is what a fit of I_tot on the listed parts leaves, mostly R1, R2 and OTA2.
+The table gives σ over the 20 seeds at tt (``signoff sim signoff/tfc.toml offsets --corner tt --samples 20``) for two sizings that were tried and not kept: commit c4dfbc9 (4/16 µm mirror units and NMOS copy, 20/16 µm OTA1 pair) and commit 902e59c (5/20 µm mirror units, NMOS copy of two 4/20 µm devices in series, 20/8 µm OTA1 pair). Both were made before the replica of the R1 tap path. The rest is what a fit of I_tot on the listed parts leaves, mostly R1, R2 and OTA2.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ The table gives σ over the 20 seeds at tt (``signoff sim signoff/tfc.toml offse
    * - Part
      - c4dfbc9
      - Share of I_tot
-     - Present
+     - 902e59c
      - Share of I_tot
    * - OTA1 offset
      - 0.58 mV
@@ -142,11 +142,11 @@ The table gives σ over the 20 seeds at tt (``signoff sim signoff/tfc.toml offse
      - 3.1 % charge, 1.65 % discharge
      -
 
-In strong inversion a device's current error at a fixed current and W/L falls as 1/L, so the mirror units keep W/L = 1/4, and with it their gate drive, and take the longest channel in the kit's model bins. The continuous models of pfet_01v8_lvt and nfet_01v8 stop at L = 20.2 µm, and a first try with 6/24 µm units and a 32 µm pair stopped at every corner on "could not find a valid modelname". The units are now 5/20 µm, and the NMOS copy of I_C is two 4/20 µm devices in series a side, which act as one 4/40 µm device. tfc_mirror was not changed, yet its charge gain's σ moved from 2.9 to 3.1 % and the correlation of I_tot with the ramp gain from +0.53 to −0.49, because a seed's draws follow the order of the devices in the netlist and the added devices redraw the others. A spread estimated from 20 seeds can therefore move by about a sixth of itself when any device is added.
+In strong inversion a device's current error at a fixed current and W/L falls as 1/L, so those mirror units kept W/L = 1/4, and with it their gate drive, and took the longest channel in the kit's model bins. The continuous models of pfet_01v8_lvt and nfet_01v8 stop at L = 20.2 µm, and a first try with 6/24 µm units and a 32 µm pair stopped at every corner on "could not find a valid modelname". Commit 902e59c has 5/20 µm units, and an NMOS copy of I_C of two 4/20 µm devices in series a side, which act as one 4/40 µm device. tfc_mirror was not changed, yet its charge gain's σ moved from 2.9 to 3.1 % and the correlation of I_tot with the ramp gain from +0.53 to −0.49, because a seed's draws follow the order of the devices in the netlist and the added devices redraw the others. A spread estimated from 20 seeds can therefore move by about a sixth of itself when any device is added.
 
-Over the 20 seeds at tt (``signoff sim signoff/tfc.toml oscillator --corner tt --samples 20 -j 2``) the clock runs at 1.815 to 2.004 MHz, with a mean of 1.896 MHz and σ of 0.0526 MHz (2.77 %), against 1.914 MHz for the nominal circuit. The frequency_mismatch row gives 1.738 to 2.054 MHz for the mean and three σ. What remains is mostly outside the lines changed here: OTA1's offset, tfc_mirror's ramp currents and the copy of I_C through xmc_copy (2/8 µm, 1.4 % of I_tot).
+With the sizes of commit 902e59c, over the 20 seeds at tt (``signoff sim signoff/tfc.toml oscillator --corner tt --samples 20 -j 2``), the clock ran at 1.815 to 2.004 MHz, with a mean of 1.896 MHz and σ of 0.0526 MHz (2.77 %), against 1.914 MHz for the nominal circuit. The frequency_mismatch row gives 1.738 to 2.054 MHz for the mean and three σ. What remained was mostly OTA1's offset, tfc_mirror's ramp currents and the copy of I_C through xmc_copy (2/8 µm, 1.4 % of I_tot).
 
-The loaded open-loop gain at tt is 104.3 dB for OTA1 and 103.6 dB for OTA2 (offsets bench, 104.2 to 104.4 dB for OTA1 over the 20 seeds). The table gives the worst phase margin over trim codes 0, 8 and 15 (``signoff sim signoff/tfc.toml core_loop --corner CORNER``, and the same for ctat_loop).
+With those sizes the loaded open-loop gain at tt was 104.3 dB for OTA1 and 103.6 dB for OTA2 (offsets bench, 104.2 to 104.4 dB for OTA1 over the 20 seeds). The table gives the worst phase margin over trim codes 0, 8 and 15 (``signoff sim signoff/tfc.toml core_loop --corner CORNER``, and the same for ctat_loop).
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +164,7 @@ The loaded open-loop gain at tt is 104.3 dB for OTA1 and 103.6 dB for OTA2 (offs
      - 74.8°
      - 66.9°
    * - core_loop
-     - present
+     - 902e59c
      - 68.0°
      - 68.7°
      - 72.0°
@@ -176,7 +176,7 @@ The loaded open-loop gain at tt is 104.3 dB for OTA1 and 103.6 dB for OTA2 (offs
      - 62.8°
      - 55.8°
    * - ctat_loop
-     - present
+     - 902e59c
      - 59.7°
      - 60.8°
      - 62.8°
@@ -185,12 +185,16 @@ The loaded open-loop gain at tt is 104.3 dB for OTA1 and 103.6 dB for OTA2 (offs
 OTA1 input pair and the start at slow_cold
 ------------------------------------------
 
-OTA1 was given a 30/20 µm pair (0.50 mV σ for OTA1, 2.45 % σ for the clock over the 20 seeds), but its gates load the R1 tap behind the tap mux. At slow_cold and 0 °C (``signoff sim benches/probes.toml wake_nodes --schematic --corner slow_cold --at temp=0``) the tap (sense1) stays above Q1's emitter for several µs after the kick, OTA1 holds gate_p near 0.9 V, I_P stays below I_C and I_tot stays at zero. The clock's first edge came 6.0 µs after pd fell with the 20/8 µm pair, 8.8 µs with a 20/16 µm pair and more than 10 µs with the 30/20 µm pair, and with that pair the wakeup bench at slow_cold found only 10 periods in its record and gave no value. The same pair took the core loop's margin at fast_hot to 53.1°. OTA1 keeps the 20/8 µm pair, with which the wakeup bench gives 7.22 µs at slow_cold (``signoff sim signoff/tfc.toml wakeup --corner slow_cold --samples 0``). The pairw and pairl parameters of tfc_ota stay for a later choice.
+OTA1 was given a 30/20 µm pair (0.50 mV σ for OTA1, 2.45 % σ for the clock over the 20 seeds), but its gates load the R1 tap behind the tap mux. At slow_cold and 0 °C (``signoff sim benches/probes.toml wake_nodes --schematic --corner slow_cold --at temp=0``) the tap (sense1) stayed above Q1's emitter for several µs after the kick, OTA1 held gate_p near 0.9 V, I_P stayed below I_C and I_tot stayed at zero. The clock's first edge came 6.0 µs after pd fell with the 20/8 µm pair, 8.8 µs with a 20/16 µm pair and more than 10 µs with the 30/20 µm pair, and with that pair the wakeup bench at slow_cold found only 10 periods in its record and gave no value. The same pair took the core loop's margin at fast_hot to 53.1°. With the 20/8 µm pair the wakeup bench gave 7.22 µs at slow_cold (``signoff sim signoff/tfc.toml wakeup --corner slow_cold --samples 0``). All of these runs predate the replica of the R1 tap path.
 
-Planted CTAT copy fault with the new mirror units
--------------------------------------------------
+Spread of the clock against wake-up time
+----------------------------------------
 
-The mirror units now have the W/L of xmc_copy (1/4), so the planted fault that moves xmc_copy's gate to g1 takes about half of I_P rather than I_C and raises I_tot by only about 10 %. With the fault and the 30/20 µm OTA1 pair the oscillator gave 2.646 MHz at fast_hot and 37 °C (``signoff sim signoff/tfc.toml oscillator --corner fast_hot`` on a patched copy), inside the frequency row, so the fault is not caught by that row. It already had this effect with the 4/16 µm units of commit 8b2b296. The fault and its entry are unchanged apart from the patch's context and description.
+The sizes of commit 902e59c were merged with the replica of the R1 tap path and R1 on R2's law, and run again. The core loop then gave 54.7 to 60.2° and ctat_loop 55.8 to 62.8° at the four corners, and ``make loop-margins`` gave phase margins of 54.4 to 57.1° and gain margins of 10.5 to 11.2 dB over its 20 seeds, so the loops stayed sound. The wakeup bench gave 7.50 µs at tt, 12.2 µs at slow_cold, 8.49 µs at slow_cold_high and 6.54 µs at fast_hot (``signoff sim signoff/tfc.toml wakeup`` at the four corners), against 3.45, 4.67, 3.49 and 2.80 µs with the 4/4 µm mirror and the 20/4 µm pair. Probes of the amplifiers' internal nodes, run on copies before the replica went in, showed why. The longer mirror units put about six times the gate area on gate_p and lowered the core loop's crossover from about 450 to about 150 kHz. OTA1's tail node falls to vss in power-down, and the larger pair, whose bodies sit on the tail, puts several picofarads there, so at wake the tail rose at about 0.15 to 0.22 V/µs while the pair stayed cut off, gate_p sat near 1 V and I_tot stayed at zero for up to 5 µs. A copy with the pair's bodies at vdd took slow_cold_high from 10.4 to 8.5 µs, and a 20/4 µm pair with the long mirror gave 7.0 µs.
+
+With the planted CTAT copy fault (xmc_copy's gate on g1) those mirror units, whose W/L equals xmc_copy's, raise I_tot by only about 10 %, and a patched copy with the 30/20 µm pair gave 2.646 MHz at fast_hot, inside the frequency row. With the 4/4 µm units the fault takes a quarter of a unit's current and is caught as before.
+
+The wake-up goal and the spread goal pull the same devices in opposite directions. A wake-up within the 20 µs row at slow_cold with margin, and within the 5 µs goal, was judged the more useful property of a duty-cycled thermometer than a smaller spread, which the two-point trim removes, so the core keeps the 4/4 µm mirror units and the 20/4 µm pair. Its spread is given by ``make mismatch``, and the three sizings above (c4dfbc9, 24a283f with the 30/20 µm pair, and 902e59c) are the attempts recorded against the 4 % aim. A sizing that meets both would need OTA1's tail node held near its operating level in power-down, or an offset-cancelled OTA1, so that the pair can stay small.
 
 Bias change from the start-up rework
 ------------------------------------
@@ -203,6 +207,8 @@ Wake-up at slow_cold and the CTAT loop
 With the larger Miller capacitors that the offset fix needs (2.45 pF in OTA1 and 9.8 pF in OTA2), wake-up at slow_cold grew from 3.6 to about 7.3 µs, which still meets the 20 µs row but misses the 5 µs stretch goal. The plots of that corner show the core loop settled within 2.5 µs of pd falling, and the rest spent by the CTAT loop, whose R2 tap rises from 0.27 to 0.7 V over about 3 µs. At ss and 0 °C, M3 runs in strong inversion with about 1.15 V of gate drive, so g_m3·R2 is near 2 rather than the 18 of weak inversion at tt, and the loop's crossover, and with it its settling, is several times slower there than at the other corners. A smaller OTA2 capacitor (a 50 µm side) brought ctat_loop to 41° at every corner, so it was not kept. The same plots showed I_tot ringing at about 1.8 MHz for three cycles after the overcurrent that the reconnected Miller capacitors cause, losing about half its amplitude each cycle, and gone before the clock's first edge. In the last ``make wake-plots`` run, with the comparator at a 10 µA tail, I_tot at slow_cold and 0 °C rings at about 1.9 MHz with peaks 1.8, 1.3, 0.8 and 0.3 times its settled value above it, so it settles about 2.5 µs after pd falls, and the clock's first edge comes 1.6 µs after pd falls, during the last two cycles. The wake-up bench waits for eight periods within 0.2 % of each other, so this ringing is inside the wake-up figure. Degenerating M3 and its copy with matched resistors would make g_m3·R2 nearly equal over the corners and let OTA2 use a smaller capacitor. That change has not been made.
 
 The ringing was the core loop's, and most of the time at slow_cold went to it. With the replica of the R1 tap path on OTA1's other input and its shorter nulling resistor (section "Core loop ringing behind the R1 tap mux") the wakeup bench gives 3.45 µs at tt, 4.67 µs at slow_cold, 3.49 µs at slow_cold_high and 2.80 µs at fast_hot (``signoff sim signoff/tfc.toml wakeup`` at each corner), against 3.56, 7.38, 5.61 and 2.54 µs before, so the stretch goal is met at the four locked corners. The wake plots of slow_cold at 0 °C (``signoff sim benches/probes.toml wake_nodes --schematic --corner slow_cold --at temp=0``) show one kick in each wake and no ringing of I_tot. After the cold wake I_tot overshoots to about four times its settled value and falls smoothly as the R2 tap climbs from 0.3 to 0.7 V over about 3 µs, so the CTAT loop now sets the tail. After a run the overshoot reaches about ten times for about 1.5 µs and the clock's first periods are short, and I_tot is settled about 3 µs after pd falls. M3 was not degenerated.
+
+Two attempts in the amplifiers came before the replica, each run with ``signoff sim signoff/tfc.toml wakeup`` and the loop benches on cells that were not kept. Smaller Miller capacitors with longer nulling resistors (OTA1 28/100 µm and OTA2 60/90 µm, capacitor side and resistor length) gave 2.76, 4.75, 5.04 and 1.80 µs at tt, slow_cold, slow_cold_high and fast_hot, with the CTAT loop at 52.7°. M3 and xmc_copy as 16/4 µm devices over 25 R2 units each, with OTA2 at 52/110 µm, gave 4.81 µs at slow_cold and 5.09 µs at slow_cold_high. The operating points of that work also showed that M3 (2/8 µm) carries 2.23 µA with a g_m of 7.9 to 8.8 µS at all four corners, so g_m3·R2 is about 2.5 everywhere and the strong-inversion reading above does not hold. With I_C settled sooner, I_tot rang down to 0.1 µA after the kick released, and a stronger degeneration left OTA2 without gain at trim code 0 at slow_cold. Neither was kept. Both runs also showed that in power-down after a run the amplifiers' tail nodes fall to vss and take Q1's emitter to −0.47 V and Q2's to −0.23 V through the pairs' capacitance, which causes the surge on the second wake.
 
 Comparator slowed by the wiring on decide
 -----------------------------------------
