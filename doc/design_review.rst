@@ -255,5 +255,30 @@ The signed-off macro was reviewed by reading its netlists, benches, layout scrip
    * - R33
      - Twenty further seeds at tt give σ(f) of 5.7 % against the 5 % budget, with OTA1's offset and the M1/M2 mirror sharing it.
      - minor
-     - Not taken yet. M1 and M2 are sized by Pelgrom with the next change to the core.
-     - ``make mismatch`` after that change
+     - M1, M2, their copies and OTA1's pair were sized by Pelgrom in three attempts, which reached 2.45 to 2.77 % σ(f) but slowed wake-up to 12.2 µs at slow_cold, so the core keeps its 4/4 µm mirror and 20/4 µm pair and the spread stays above the 4 % aim (design notes, "Parts of the clock's spread" and "Spread of the clock against wake-up time"). Listed in ``signoff/pending``.
+     - ``make mismatch`` (oscillator and offsets over 20 seeds at tt, with OTA1's offset and the M1/M2 share printed apart)
+   * - R34
+     - The curvature was put on R1's short units, whose end resistance gives R1 a tc2 of about 5.6 ppm/K² against R2's 1.2.
+     - serious
+     - R1's fixed part is two R2 units and one step pair. Under the model set that signoff uses the unit ends carry no temperature coefficient, so the change makes I_tot more concave there, and the error after the 32/42 °C fit stays at −1.19 to −1.44 °C at 0 °C, mostly from the comparator loop's delays (design notes, "R1 on R2's temperature law" and "Parts of the error after the fit over 0 to 70 °C"). The correction's shape belongs to the curvature-corrected mode, which is not built.
+     - ``make resistor-law`` and ``make temperature-sweep``
+   * - R35
+     - The correction's constant and linear parts take fast_hot above the frequency row and the sensitivity down.
+     - serious
+     - Not taken. It belongs to the curvature-corrected mode, which is not built.
+     - none yet
+   * - R36
+     - One fixed scale of the correction cannot reach 0.15 °C at every corner.
+     - serious
+     - Not taken. It belongs to the curvature-corrected mode, which is not built.
+     - none yet
+   * - R37
+     - The fit's frozen calibration error dominates at 0 and 70 °C.
+     - serious
+     - The model prints the frozen calibration error at 0 and 70 °C apart (calibration_0c_c and calibration_70c_c) for the prescribed 100 averaged conversions, beside the systematic error (case R26).
+     - model at every corner
+   * - R38
+     - A square-law generator does not fit the power budget and loads both gate lines.
+     - serious
+     - Not taken. It belongs to the curvature-corrected mode, which is not built.
+     - none yet
