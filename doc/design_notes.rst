@@ -284,7 +284,7 @@ With seed 17 at slow_cold and 0 °C the slowest pair ran in a period-two pattern
 
 The loop gain had a shelf near unity from about 200 kHz to 1.5 MHz and then lost 100° of phase within an octave near 2 MHz. Two things made it. sense1 carries the core's positive feedback (R1 plus Q2) and qa the negative (Q1), and sense1 reaches OTA1 through four levels of transmission gates, which are weak near 0.76 V at slow_cold, into about 2.6 pF of input pair. That pole sat on the positive path alone, so above it the net feedback of the core turned positive. OTA1's 80 µm nulling resistor also levelled its gain off at about g_m1 R_z above its zero, which kept the loop near unity up to that pole. Without mismatch the gain margin at slow_cold was only 7 to 11 dB. Over 20 seeds of that deck at slow_cold with trim_r2 at 0 (copies of the core_loop deck that signoff wrote for slow_cold, each seed and trim_r2 set by hand and run by ngspice under signoff's start-up file), seeds 2, 6, 11, 15 and 17 crossed unity near the resonance (phase margins 0.6 to 64°, gain margins −0.3 to 5 dB), although every seed met the 45° row at the codes of the core_loop bench. A larger Miller capacitor did not help, because the gain near 2 MHz did not pass through it.
 
-OTA1's other input now takes qa through four always-on gates of the mux's size, so both inputs see the same pole and roll off together, and the nulling resistor is 5 µm. ``make loop-margins`` (``signoff sim benches/sweeps.toml core_loop_trim --corner slow_cold --samples 20``, in ``results/loop_margins.txt``) then gives phase margins of 65.0 to 82.5° and gain margins of 7.0 to 15.9 dB over the 20 seeds at trim_r1 codes 0, 8 and 15 with trim_r2 at 0. An added 14 kΩ in series with the replica, for R1's part of the source impedance on sense1, raised the two worst seeds by less than 1 dB and was left out. The core_loop row now gives 59.9° (fast_hot) to 73.1° (slow_cold) and ctat_loop 68.9 to 69.5° (``signoff sim signoff/tfc.toml core_loop ctat_loop`` at the four corners), against 78.1° and 68.9° before. The phase-margin row alone did not show the fault, so the gain margin is printed by the loop measure on request and recorded by that target.
+OTA1's other input now takes qa through four always-on gates of the mux's size, so both inputs see the same pole and roll off together, and the nulling resistor is 5 µm. ``make loop-margins`` (``signoff sim benches/sweeps.toml core_loop_trim --corner slow_cold --samples 20``, in ``results/loop_margins.txt``) then gave phase margins of 65.0 to 82.5° and gain margins of 7.0 to 15.9 dB over the 20 seeds at trim_r1 codes 0, 8 and 15 with trim_r2 at 0. On the present core, with R1's fixed part on R2's law, the same target gives 64.3 to 90.2° and 3.0 to 15.9 dB. Two seeds (2 and 16) have 3.0 and 3.3 dB, both with the highest phase margins of the set, which is the sign of a gain peak near 1.8 MHz rather than a low crossover margin. A seed's draws follow the order of the devices in the netlist, so the seeds of the two records are different samples, and both records show the same tail of two to four seeds in twenty. Its cause is not found. A larger Miller capacitor (a 50 µm side) left seed 16 at 3.3 dB. A 2 pF capacitor across OTA1's inputs raised seeds 2 and 16 to about 12 dB but took seed 3 to a 42° phase margin, and 1 pF gave seed 16 7.8 dB, so neither was kept. These tries were run on copies of the target's decks of those seeds. The gain margin stays listed in ``signoff/pending``. An added 14 kΩ in series with the replica, for R1's part of the source impedance on sense1, raised the two worst seeds by less than 1 dB and was left out. The core_loop row now gives 59.9° (fast_hot) to 73.1° (slow_cold) and ctat_loop 68.9 to 69.5° (``signoff sim signoff/tfc.toml core_loop ctat_loop`` at the four corners), against 78.1° and 68.9° before. The phase-margin row alone did not show the fault, so the gain margin is printed by the loop measure on request and recorded by that target.
 
 Surge on a wake after a run at slow_cold_high
 ---------------------------------------------
