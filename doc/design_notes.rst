@@ -275,7 +275,7 @@ Trim pairs that stop the clock
 
 The slowest trim pins, trim_r1 = 15 with trim_r2 = 0, take (R1 + R2)/R1 down to about 16. At slow_cold and 0 °C that is barely above V_BE/V_PTAT, so I_tot is a small difference of two large terms and OTA1's offset, multiplied by (R1 + R2)/R1, decides whether the clock runs. Mismatch seeds of that pair gave a clock of 0.022 MHz and a repeating three-period pattern (design review, case R24), although the nominal circuit ran at 0.163 MHz. The frequency at 0 °C scales as (K V_PTAT − V_BE)/R2. Fitting the nominal record of that pair against code 8 puts V_BE/V_PTAT near 15.3, so a pair with K of about 17.4 keeps 2.1 V_PTAT of headroom, against the 0.9 V_PTAT that a 3σ offset of OTA1 (0.86 mV σ) takes at that K.
 
-The trim decoder in tfc_core now clears bit 2 of trim_r1 whenever trim_r1 is 12 or more and trim_r2 is 3 or less (a three-input NAND and a two-input NAND ahead of the R1 tap mux), so those 48 pin settings act as trim_r1 − 4. The slowest decoded pair is trim_r1 = 11 with trim_r2 = 0 (K about 17.4). The nominal circuit runs there at 0.355 MHz at slow_cold and 0 °C (``signoff sim`` of that pair before the decoder changed, one run). ``make trim-slowest`` drives the pins 15 and 0 over 20 mismatch seeds, so it checks the decoder and the slowest pair at once. Over the 20 seeds (``results/trim_slowest.txt``, ``make trim-slowest JOBS=3``) every seed settles within 0.2 % at 0.164 to 0.570 MHz, so the clock stays above the 0.136 MHz that the 24-cycle guard covers and the guard stays at 24 cycles. In the first record of that pair seed 17 did not settle. It ran in a stable period-two pattern of 2.113 and 2.027 µs (0.48 MHz), 2.1 % either side of its mean. The cause was the core loop, which oscillated by itself near 2 MHz in that seed (section "Core loop ringing behind the R1 tap mux"). The decoder was the first attempt, and the replica of the tap path with OTA1's shorter nulling resistor the second. The added devices change the order in which the seeds draw their mismatch, so a seed of the new record is not the same sample as the seed of that number before. The sample that failed was therefore not run again as such. Over the same 20 seeds the core loop deck gives the margins that the next section states.
+The trim decoder in tfc_core now clears bit 2 of trim_r1 whenever trim_r1 is 12 or more and trim_r2 is 3 or less (a three-input NAND and a two-input NAND ahead of the R1 tap mux), so those 48 pin settings act as trim_r1 − 4. The slowest decoded pair is trim_r1 = 11 with trim_r2 = 0 (K about 17.4). The nominal circuit runs there at 0.355 MHz at slow_cold and 0 °C (``signoff sim`` of that pair before the decoder changed, one run). ``make trim-slowest`` drives the pins 15 and 0 over 20 mismatch seeds, so it checks the decoder and the slowest pair at once. Over the 20 seeds (``results/trim_slowest.txt``, ``make trim-slowest JOBS=2`` on the present core, with R1's fixed part on R2's law) every seed settles within 0.2 % at 0.166 to 0.639 MHz, as every seed also did before R1 changed (0.164 to 0.570 MHz), so the clock stays above the 0.136 MHz that the 24-cycle guard covers and the guard stays at 24 cycles. In the first record of that pair seed 17 did not settle. It ran in a stable period-two pattern of 2.113 and 2.027 µs (0.48 MHz), 2.1 % either side of its mean. The cause was the core loop, which oscillated by itself near 2 MHz in that seed (section "Core loop ringing behind the R1 tap mux"). The decoder was the first attempt, and the replica of the tap path with OTA1's shorter nulling resistor the second. The added devices change the order in which the seeds draw their mismatch, so a seed of the new record is not the same sample as the seed of that number before. The sample that failed was therefore not run again as such. Over the same 20 seeds the core loop deck gives the margins that the next section states.
 
 Core loop ringing behind the R1 tap mux
 ---------------------------------------
