@@ -194,7 +194,7 @@ The sizes of commit 902e59c were merged with the replica of the R1 tap path and 
 
 With the planted CTAT copy fault (xmc_copy's gate on g1) those mirror units, whose W/L equals xmc_copy's, raise I_tot by only about 10 %, and a patched copy with the 30/20 µm pair gave 2.646 MHz at fast_hot, inside the frequency row. With the 4/4 µm units the fault takes a quarter of a unit's current and is caught as before.
 
-The wake-up goal and the spread goal pull the same devices in opposite directions. A wake-up within the 20 µs row at slow_cold with margin, and within the 5 µs goal, was judged the more useful property of a duty-cycled thermometer than a smaller spread, which the two-point trim removes, so the core keeps the 4/4 µm mirror units and the 20/4 µm pair. Its spread is given by ``make mismatch``, and the three sizings above (c4dfbc9, 24a283f with the 30/20 µm pair, and 902e59c) are the attempts recorded against the 4 % aim. A sizing that meets both would need OTA1's tail node held near its operating level in power-down, or an offset-cancelled OTA1, so that the pair can stay small.
+The wake-up goal and the spread goal pull the same devices in opposite directions. A wake-up within the 20 µs row at slow_cold with margin, and within the 5 µs goal, was judged the more useful property of a duty-cycled thermometer than a smaller spread, which the two-point trim removes, so the core keeps the 4/4 µm mirror units and the 20/4 µm pair. Over the 20 seeds of ``make mismatch`` at tt it runs at 1.693 to 2.174 MHz, σ 6.74 % (``results/mismatch.txt``), and the three sizings above (c4dfbc9, 24a283f with the 30/20 µm pair, and 902e59c) are the attempts recorded against the 4 % aim. A sizing that meets both would need OTA1's tail node held near its operating level in power-down, or an offset-cancelled OTA1, so that the pair can stay small.
 
 Bias change from the start-up rework
 ------------------------------------
