@@ -98,7 +98,9 @@ def decision_delays(time, vcap, vth, phase, level, start=0.0):
     """Mean delays from vcap crossing a threshold to the phase edge that answers it, for the
     rising decision (at V_H, phase falls) and the falling one (at V_L, phase rises), over the
     decisions after start. V_H and V_L are the median levels of vth in each phase, so that
-    the tap mux's switching glitch on vth is not taken for a decision."""
+    the tap mux's switching glitch on vth is not taken for a decision. The crossing is taken
+    on a line fitted to the middle of each ramp, so a comparator whose offset makes it answer
+    before vcap reaches the threshold gives a negative delay rather than no decision."""
     after = time >= start
     charging = after & (phase > level)
     discharging = after & (phase < level)
@@ -110,14 +112,23 @@ def decision_delays(time, vcap, vth, phase, level, start=0.0):
 
     delays = {}
     for name, up in (("rise", True), ("fall", False)):
-        decisions = crossings(time, vcap, thresholds[name], rising=up)
-        decisions = decisions[decisions >= start]
         answers = crossings(time, phase, level, rising=not up)
+        begins = crossings(time, phase, level, rising=up)
         found = []
-        for moment in decisions:
-            later = answers[answers > moment]
-            if len(later):
-                found.append(later[0] - moment)
+        for moment in answers:
+            begun = begins[begins < moment]
+            if not len(begun):
+                continue
+            span = moment - begun[-1]
+            ramp = (time >= begun[-1] + 0.3 * span) & (time <= moment - 0.1 * span)
+            if np.count_nonzero(ramp) < 3:
+                continue
+            slope, offset = np.polyfit(time[ramp], vcap[ramp], 1)
+            if (slope > 0) != up:
+                raise RecordError(f"vcap does not {'rise' if up else 'fall'} before a {name} decision at {moment:g} s")
+            crossing = (thresholds[name] - offset) / slope
+            if crossing >= start:
+                found.append(moment - crossing)
         if len(found) < 3:
             raise RecordError(f"only {len(found)} {name} decisions in the record, need 3")
         delays[name] = np.mean(found)

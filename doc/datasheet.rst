@@ -287,7 +287,7 @@ With pd high every bias current is off, the ladder is opened at its vss end and 
 
 .. figure:: wakeup.png
 
-   pd, I_tot and v_cap through a cold wake at tt and 37 °C, slow_cold and 0 °C and fast_hot and 70 °C (``make wake-plots``, then ``make wake-figure``). The peak of I_tot just after pd falls comes from the OTAs' Miller capacitors, which are held at vss in power-down and pull both gate lines down when they reconnect.
+   pd, I_tot and v_cap through a cold wake at tt and 37 °C, slow_cold and 0 °C and fast_hot and 70 °C (``make wake-plots``, then ``make wake-figure``). The peak of I_tot just after pd falls comes from the OTAs' Miller capacitors, which are held at vss in power-down and pull both gate lines down when they reconnect. The figure was made before the replica of the R1 tap path went into the core and has not been made again. Plots of the present core at slow_cold, slow_cold_high and fast_hot (design notes, "Wake-up at slow_cold and the CTAT loop") show one kick and no ringing of I_tot.
 
 Calibration
 -----------
@@ -359,6 +359,7 @@ What was not run
 - Only tfc_comp, tfc_timing and tfc_mirror are drawn. The core, the OTAs, the start-up circuit and the ladder are simulated from their schematics with estimated wire loads, and no layout of the whole macro exists.
 - Extraction is capacitance only. Wire resistance is not extracted.
 - Mismatch is run at tt over 20 seeds for the oscillator, the sensitivity, the comparator, wake-up and the offsets, at slow_cold_high for wake-up, and for the model at tt (``results/mismatch.txt``, ``results/model_seeds.txt``). It is not run at the other corners.
+- The present core (R1's fixed part on R2's law and the replica of the R1 tap path) has its own records of mismatch, the slowest trim pair and the core loop's margins. The crossings (``results/crossings.txt``), the fastest trim pair (``results/trim_fastest.txt``), the trim sweep (``results/trim_sweep.txt``) and the model's seeds (``results/model_seeds.txt``) were made on earlier cores and have not been made again. The temperature sweep was made with R1's new string before the replica went in, which changes no operating point.
 - The supply, active power and power-down current rows are judged at tt only.
 - The noise figure is an estimate from .noise, not a measurement of repeated readings.
 - Aging, package stress and self-heating are not modelled.

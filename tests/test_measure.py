@@ -176,10 +176,11 @@ def test_supply_change_and_offset_shift(tmp_path):
 
 
 def comparator_record(path, delay_rise, delay_fall, low=0.6, high=1.0, slope=1.68e6, vdd=1.8, slow_until=0.0,
-                      glitch=False):
+                      glitch=False, early_fall=0.0):
     """Triangle on vcap between thresholds that the phase switches after each delay,
-    with every delay ten times longer before slow_until, and optionally a 1 ns dip of
-    vth below vcap where charging starts."""
+    with every delay ten times longer before slow_until, optionally a 1 ns dip of
+    vth below vcap where charging starts, and a falling decision that starts early_fall
+    volts above V_L, as an offset of the comparator would make it."""
     step = 0.1e-9
     time = np.arange(0, 6e-6, step)
     vcap = np.empty_like(time)
@@ -188,7 +189,7 @@ def comparator_record(path, delay_rise, delay_fall, low=0.6, high=1.0, slope=1.6
     level, charging, switch_at, dip_until = 0.3, True, None, -1.0
     for k, moment in enumerate(time):
         threshold = high if charging else low
-        if switch_at is None and ((charging and level >= threshold) or (not charging and level <= threshold)):
+        if switch_at is None and ((charging and level >= threshold) or (not charging and level <= threshold + early_fall)):
             switch_at = moment + (delay_rise if charging else delay_fall) * (10 if moment < slow_until else 1)
         if switch_at is not None and moment >= switch_at:
             charging, switch_at = not charging, None
@@ -210,6 +211,15 @@ def test_delay_of_both_decisions_in_both_orders(tmp_path):
         assert figures["delay_rise_ns"] == pytest.approx(rise * 1e9, abs=0.15)
         assert figures["delay_fall_ns"] == pytest.approx(fall * 1e9, abs=0.15)
         assert figures["delay_ns"] == pytest.approx(12, abs=0.15)
+
+
+def test_delay_is_negative_when_the_comparator_answers_before_the_threshold(tmp_path):
+    record = comparator_record(tmp_path / "e.txt", 5e-9, 4e-9, early_fall=0.02)
+    code, figures, error = run("delay", record, "--level", 0.9)
+    assert code == 0, error
+    assert figures["delay_fall_ns"] == pytest.approx(4 - 0.02 / 1.68e6 * 1e9, abs=0.2)
+    assert figures["delay_fall_ns"] < -7
+    assert figures["delay_rise_ns"] == pytest.approx(5, abs=0.15)
 
 
 def test_delay_ignores_the_tap_switching_glitch(tmp_path):
