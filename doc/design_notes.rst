@@ -206,7 +206,7 @@ Wake-up at slow_cold and the CTAT loop
 
 With the larger Miller capacitors that the offset fix needs (2.45 pF in OTA1 and 9.8 pF in OTA2), wake-up at slow_cold grew from 3.6 to about 7.3 µs, which still meets the 20 µs row but misses the 5 µs stretch goal. The plots of that corner show the core loop settled within 2.5 µs of pd falling, and the rest spent by the CTAT loop, whose R2 tap rises from 0.27 to 0.7 V over about 3 µs. At ss and 0 °C, M3 runs in strong inversion with about 1.15 V of gate drive, so g_m3·R2 is near 2 rather than the 18 of weak inversion at tt, and the loop's crossover, and with it its settling, is several times slower there than at the other corners. A smaller OTA2 capacitor (a 50 µm side) brought ctat_loop to 41° at every corner, so it was not kept. The same plots showed I_tot ringing at about 1.8 MHz for three cycles after the overcurrent that the reconnected Miller capacitors cause, losing about half its amplitude each cycle, and gone before the clock's first edge. In the last ``make wake-plots`` run, with the comparator at a 10 µA tail, I_tot at slow_cold and 0 °C rings at about 1.9 MHz with peaks 1.8, 1.3, 0.8 and 0.3 times its settled value above it, so it settles about 2.5 µs after pd falls, and the clock's first edge comes 1.6 µs after pd falls, during the last two cycles. The wake-up bench waits for eight periods within 0.2 % of each other, so this ringing is inside the wake-up figure. Degenerating M3 and its copy with matched resistors would make g_m3·R2 nearly equal over the corners and let OTA2 use a smaller capacitor. That change has not been made.
 
-The ringing was the core loop's, and most of the time at slow_cold went to it. With the replica of the R1 tap path on OTA1's other input and its shorter nulling resistor (section "Core loop ringing behind the R1 tap mux") the wakeup bench gives 3.45 µs at tt, 4.67 µs at slow_cold, 3.49 µs at slow_cold_high and 2.80 µs at fast_hot (``signoff sim signoff/tfc.toml wakeup`` at each corner), against 3.56, 7.38, 5.61 and 2.54 µs before, so the stretch goal is met at the four locked corners. The wake plots of slow_cold at 0 °C (``signoff sim benches/probes.toml wake_nodes --schematic --corner slow_cold --at temp=0``) show one kick in each wake and no ringing of I_tot. After the cold wake I_tot overshoots to about four times its settled value and falls smoothly as the R2 tap climbs from 0.3 to 0.7 V over about 3 µs, so the CTAT loop now sets the tail. After a run the overshoot reaches about ten times for about 1.5 µs and the clock's first periods are short, and I_tot is settled about 3 µs after pd falls. The same plots of fast_hot and slow_cold_high at 0 and 70 °C (``--corner fast_hot,slow_cold_high --at temp=0,70``) show one kick in each wake, no ringing, and after a run a surge of I_tot to 7 to 12 times its settled value for about 1 µs, a short dip below it and a smooth recovery within about 3 µs. The wakes at tt and at 37 °C were not plotted on this core. M3 was not degenerated.
+The ringing was the core loop's, and most of the time at slow_cold went to it. With the replica of the R1 tap path on OTA1's other input and its shorter nulling resistor (section "Core loop ringing behind the R1 tap mux") the wakeup bench gives 3.45 µs at tt, 4.67 µs at slow_cold, 3.49 µs at slow_cold_high and 2.80 µs at fast_hot (``signoff sim signoff/tfc.toml wakeup`` at each corner), against 3.56, 7.38, 5.61 and 2.54 µs before, so the stretch goal was met at the four locked corners. After R1's fixed part moved to R2's law, the only change to the cells between the runs, the clean-clone ``.ci/run`` at commit 8eb435a gave 3.48, 5.70, 3.24 and 2.81 µs, so slow_cold misses the goal again by 0.7 µs. Why the new string slows that corner's wake was not studied. Over the 20 seeds of ``make mismatch`` on the present core wake-up is 2.62 to 3.63 µs at tt and 2.80 to 3.97 µs at slow_cold_high. The wake plots of slow_cold at 0 °C (``signoff sim benches/probes.toml wake_nodes --schematic --corner slow_cold --at temp=0``) show one kick in each wake and no ringing of I_tot. After the cold wake I_tot overshoots to about four times its settled value and falls smoothly as the R2 tap climbs from 0.3 to 0.7 V over about 3 µs, so the CTAT loop now sets the tail. After a run the overshoot reaches about ten times for about 1.5 µs and the clock's first periods are short, and I_tot is settled about 3 µs after pd falls. The same plots of fast_hot and slow_cold_high at 0 and 70 °C (``--corner fast_hot,slow_cold_high --at temp=0,70``) show one kick in each wake, no ringing, and after a run a surge of I_tot to 7 to 12 times its settled value for about 1 µs, a short dip below it and a smooth recovery within about 3 µs. The wakes at tt and at 37 °C were not plotted on this core. M3 was not degenerated.
 
 Two attempts in the amplifiers came before the replica, each run with ``signoff sim signoff/tfc.toml wakeup`` and the loop benches on cells that were not kept. Smaller Miller capacitors with longer nulling resistors (OTA1 28/100 µm and OTA2 60/90 µm, capacitor side and resistor length) gave 2.76, 4.75, 5.04 and 1.80 µs at tt, slow_cold, slow_cold_high and fast_hot, with the CTAT loop at 52.7°. M3 and xmc_copy as 16/4 µm devices over 25 R2 units each, with OTA2 at 52/110 µm, gave 4.81 µs at slow_cold and 5.09 µs at slow_cold_high. The operating points of that work also showed that M3 (2/8 µm) carries 2.23 µA with a g_m of 7.9 to 8.8 µS at all four corners, so g_m3·R2 is about 2.5 everywhere and the strong-inversion reading above does not hold. With I_C settled sooner, I_tot rang down to 0.1 µA after the kick released, and a stronger degeneration left OTA2 without gain at trim code 0 at slow_cold. Neither was kept. Both runs also showed that in power-down after a run the amplifiers' tail nodes fall to vss and take Q1's emitter to −0.47 V and Q2's to −0.23 V through the pairs' capacitance, which causes the surge on the second wake.
 
