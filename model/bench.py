@@ -94,8 +94,8 @@ def ngspice_list(values):
     return "( " + " ".join(f"{value:.9g}" for value in values) + " )"
 
 
-def simulate(name, deck, corner, lists=None, variables=None, params=None, extra=()):
-    """Run one deck in its own folder under the run folder and return that folder."""
+def prepare(name, deck, corner, lists=None, variables=None, params=None, extra=()):
+    """Lay out one deck in its own folder under the run folder and return that folder."""
     folder = corner.folder / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -110,9 +110,10 @@ def simulate(name, deck, corner, lists=None, variables=None, params=None, extra=
         settings.append(f"set {key} = {ngspice_list(values)}")
     if lists and "supplies" in lists:
         supplies = lists["supplies"]
-        changes = [0] + [int(abs(now - before) > 1e-9) for before, now in zip(supplies[:-1], supplies[1:])]
-        if abs(supplies[0] - corner.vdd) > 1e-9:
-            raise RecordError("the first case of a deck must be at the corner's supply")
+        # the netlist starts at the corner's supply, so a deck whose first case is at another
+        # supply changes it before that case too
+        changes = [int(abs(supplies[0] - corner.vdd) > 1e-9)]
+        changes += [int(abs(now - before) > 1e-9) for before, now in zip(supplies[:-1], supplies[1:])]
         settings.append(f"set changes = {ngspice_list(changes)}")
     if lists:
         settings.append(f"set case_count = {len(next(iter(lists.values())))}")
@@ -122,15 +123,34 @@ def simulate(name, deck, corner, lists=None, variables=None, params=None, extra=
     for key, value in (params or {}).items():
         settings.append(f".param {key}={value:.9g}")
     (folder / "settings.spice").write_text("\n".join(settings) + "\n")
+    return folder
 
-    log = folder / "ngspice.log"
+
+def run_decks(name, decks):
+    """Run (folder, deck) pairs side by side, one ngspice each, and wait for all of them. Their
+    child CPU time is booked under name."""
     before = child_cpu()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    running = []
+    try:
+        for folder, deck in decks:
+            handle = open(folder / "ngspice.log", "w")
+            running.append((folder, deck, handle,
+                            subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)))
+    finally:
+        codes = [(folder, deck, process.wait()) for folder, deck, handle, process in running]
+        for _, _, handle, _ in running:
+            handle.close()
     CPU_SECONDS[name] = child_cpu() - before
-    if result.returncode != 0:
-        raise RecordError(f"ngspice exited {result.returncode} on {deck}, see {log}")
-    check_log(log)
+    for folder, deck, code in codes:
+        if code != 0:
+            raise RecordError(f"ngspice exited {code} on {deck}, see {folder / 'ngspice.log'}")
+        check_log(folder / "ngspice.log")
+
+
+def simulate(name, deck, corner, lists=None, variables=None, params=None, extra=()):
+    """Run one deck in its own folder under the run folder and return that folder."""
+    folder = prepare(name, deck, corner, lists, variables, params, extra)
+    run_decks(name, [(folder, deck)])
     return folder
 
 
@@ -248,15 +268,25 @@ def ramp_window(corner, current):
 
 
 def oscillator_records(corner, table):
+    """The ramp at every case, one deck for each supply, the decks side by side."""
     cases, currents, biases = oscillator_cases(corner, table)
     windows = [ramp_window(corner, current) for current in currents]
-    folder = simulate("ramp", "model_ramp.sp", corner, lists={
-        "temperatures": [temp for temp, _ in cases], "supplies": [supply for _, supply in cases],
-        "currents": currents, "biases": biases, "saves": [start - 0.5e-6 for start, _ in windows],
-        "stops": [stop for _, stop in windows]})
-    results = []
-    for number, ((temp, supply), current, (start, _)) in enumerate(zip(cases, currents, windows), 1):
-        path = folder / f"ramp{number}"
+    decks, places = [], []
+    for part, supply in enumerate(corner.supplies, 1):
+        chosen = [index for index, (_, case_supply) in enumerate(cases) if abs(case_supply - supply) < 1e-9]
+        name = "ramp" if len(corner.supplies) == 1 else f"ramp_{part}"
+        folder = prepare(name, "model_ramp.sp", corner, lists={
+            "temperatures": [cases[index][0] for index in chosen], "supplies": [supply for _ in chosen],
+            "currents": [currents[index] for index in chosen], "biases": [biases[index] for index in chosen],
+            "saves": [windows[index][0] - 0.5e-6 for index in chosen], "stops": [windows[index][1] for index in chosen]})
+        decks.append((folder, "model_ramp.sp"))
+        places += [(index, folder / f"ramp{number}") for number, index in enumerate(chosen, 1)]
+    if sorted(index for index, _ in places) != list(range(len(cases))):
+        raise RecordError("the ramp decks do not hold every case once")
+    run_decks("ramp", decks)
+    results = [None] * len(cases)
+    for index, path in places:
+        (temp, supply), current, (start, _) = cases[index], currents[index], windows[index]
         data = read_rows(path, 10)
         time = data[:, 0]
         if np.any(data[:, 0::2] != time[:, None]) or np.any(np.diff(time) < 0):
@@ -266,7 +296,7 @@ def oscillator_records(corner, table):
         except measure.RecordError as error:
             raise RecordError(f"{path}: {error}") from None
         figures.update(temp=temp, vdd=supply, i_tot=current)
-        results.append(figures)
+        results[index] = figures
     return results
 
 
