@@ -309,7 +309,7 @@ The trims only centre the clock and its slope, and the fit removes what is left.
 
 The prediction in step 3 treats the two trims as independent, which the trim sweep, run one trim at a time, does not test. Whatever it misses is removed by the second calibration, because the fit never uses the prediction.
 
-The core limits the pairs. At trim_r1 of 12 or more with trim_r2 of 3 or less, (R1 + R2)/R1 falls to 16 to 17, so near V_BE/V_PTAT at 0 °C that I_tot is a small difference and OTA1's offset, multiplied by (R1 + R2)/R1, decides whether the clock runs at all. Under mismatch the pair 15 and 0 can stop the clock or let it run at a few tens of kilohertz at slow_cold and 0 °C (design review, case R24). The trim decoder therefore clears bit 2 of trim_r1 in that corner of the code plane, so those pins act as trim_r1 − 4 and no setting of the pins can take the clock there. The calibration procedure never chooses such a pair. The slowest permitted pair is trim_r1 = 11 with trim_r2 = 0, which the pins 15 and 0 also give. Over 20 mismatch seeds at slow_cold and 0 °C (``make trim-slowest``, ``results/trim_slowest.txt``, extracted) every seed settles within 0.2 % at 0.166 to 0.639 MHz, above the 0.136 MHz that the sample guard covers. The fastest pair (trim_r1 = 0, trim_r2 = 15) gives 4.66 MHz at fast_hot and 70 °C (``make trim-fastest``, ``results/trim_fastest.txt``), below the 5 MHz at which tfc_ctrl is timed and tested. The sensitivity row of 0.8 to 1.5 %/°C holds at code 8. At trim_r1 code 0 the sweep gives 0.789 %/°C, and codes 1 to 15 give 0.814 to 1.290 %/°C.
+The core limits the pairs. At trim_r1 of 12 or more with trim_r2 of 3 or less, (R1 + R2)/R1 falls to 16 to 17, so near V_BE/V_PTAT at 0 °C that I_tot is a small difference and OTA1's offset, multiplied by (R1 + R2)/R1, decides whether the clock runs at all. Under mismatch the pair 15 and 0 can stop the clock or let it run at a few tens of kilohertz at slow_cold and 0 °C (design review, case R24). The trim decoder therefore clears bit 2 of trim_r1 in that corner of the code plane, so those pins act as trim_r1 − 4 and no setting of the pins can take the clock there. The calibration procedure never chooses such a pair. The slowest permitted pair is trim_r1 = 11 with trim_r2 = 0, which the pins 15 and 0 also give. Over 20 mismatch seeds at slow_cold and 0 °C (``make trim-slowest``, ``results/trim_slowest.txt``, extracted) every seed settles within 0.2 % at 0.166 to 0.639 MHz, above the 0.136 MHz that the sample guard covers. The fastest pair (trim_r1 = 0, trim_r2 = 15) gives 4.55 MHz at fast_hot and 70 °C (``make trim-fastest`` at commit eac3b49, ``results/trim_fastest.txt``), below the 5 MHz at which tfc_ctrl is timed and tested. The sensitivity row of 0.8 to 1.5 %/°C holds at code 8. At trim_r1 code 0 the sweep gives 0.789 %/°C, and codes 1 to 15 give 0.814 to 1.290 %/°C.
 
 Resolution
 ----------
