@@ -286,6 +286,8 @@ The loop gain had a shelf near unity from about 200 kHz to 1.5 MHz and then lost
 
 OTA1's other input now takes qa through four always-on gates of the mux's size, so both inputs see the same pole and roll off together, and the nulling resistor is 5 µm. ``make loop-margins`` (``signoff sim benches/sweeps.toml core_loop_trim --corner slow_cold --samples 20``, in ``results/loop_margins.txt``) then gave phase margins of 65.0 to 82.5° and gain margins of 7.0 to 15.9 dB over the 20 seeds at trim_r1 codes 0, 8 and 15 with trim_r2 at 0. On the present core, with R1's fixed part on R2's law, the same target gives 64.3 to 90.2° and 3.0 to 15.9 dB. Two seeds (2 and 16) have 3.0 and 3.3 dB, both with the highest phase margins of the set, which is the sign of a gain peak near 1.8 MHz rather than a low crossover margin. A seed's draws follow the order of the devices in the netlist, so the seeds of the two records are different samples, and both records show the same tail of two to four seeds in twenty. Its cause is not found. A larger Miller capacitor (a 50 µm side) left seed 16 at 3.3 dB. A 2 pF capacitor across OTA1's inputs raised seeds 2 and 16 to about 12 dB but took seed 3 to a 42° phase margin, and 1 pF gave seed 16 7.8 dB, so neither was kept. These tries were run on copies of the target's decks of those seeds. The gain margin stays listed in ``signoff/pending``. An added 14 kΩ in series with the replica, for R1's part of the source impedance on sense1, raised the two worst seeds by less than 1 dB and was left out. The core_loop row now gives 59.9° (fast_hot) to 73.1° (slow_cold) and ctat_loop 68.9 to 69.5° (``signoff sim signoff/tfc.toml core_loop ctat_loop`` at the four corners), against 78.1° and 68.9° before. The phase-margin row alone did not show the fault, so the gain margin is printed by the loop measure on request and recorded by that target.
 
+The loop gains of the present core were read again from a second run of the same target (``signoff sim benches/sweeps.toml core_loop_trim --corner slow_cold --samples 20``, the same figures as the record). At trim_r1 code 15 seeds 1 and 16 have the same 86 dB at 10 Hz and the same gain up to 30 kHz. Seed 1 then falls at 20 dB a decade, reaching −97° at 100 kHz, and crosses unity at 254 kHz. In seed 16 the phase rises instead, from −89° at 10 kHz to −67° at 300 kHz, the gain levels off within 1 dB of unity from 300 kHz to 1 MHz, the crossover moves to 1.03 MHz, and the phase reaches −180° at 1.68 MHz, 3.0 dB below unity. Seed 2 shows the same shape. In both the gain margin is 12 dB at code 0, 5 dB at code 8 and 3 dB at code 15, so it follows the R1 tap's position. A left-half-plane zero near 100 kHz that only some seeds have fits the difference of the two feedback paths, βn/(1 + s/pn) − βp/(1 + s/pp), whose numerator (βn − βp) + s(βn/pp − βp/pn) has its zero where the small net feedback βn − βp is matched by the mismatch left between the poles of the tap path and its replica. At the slowest pair the net feedback is smallest, so a small pole difference brings the zero down to the crossover. This reading has not been tested by a run that removes the pole difference, so the cause stays unconfirmed.
+
 Surge on a wake after a run at slow_cold_high
 ---------------------------------------------
 
