@@ -126,9 +126,9 @@ def prepare(name, deck, corner, lists=None, variables=None, params=None, extra=(
     return folder
 
 
-def run_decks(name, decks):
-    """Run (folder, deck) pairs side by side, one ngspice each, and wait for all of them. Their
-    child CPU time is booked under name."""
+def run_side_by_side(name, decks):
+    """Run (folder, deck) pairs side by side, one ngspice each, and wait for all of them; the
+    error of each deck, or None. Their child CPU time is booked under name."""
     before = child_cpu()
     running = []
     try:
@@ -140,11 +140,24 @@ def run_decks(name, decks):
         codes = [(folder, deck, process.wait()) for folder, deck, handle, process in running]
         for _, _, handle, _ in running:
             handle.close()
-    CPU_SECONDS[name] = child_cpu() - before
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + child_cpu() - before
+    errors = []
     for folder, deck, code in codes:
-        if code != 0:
-            raise RecordError(f"ngspice exited {code} on {deck}, see {folder / 'ngspice.log'}")
-        check_log(folder / "ngspice.log")
+        try:
+            if code != 0:
+                raise RecordError(f"ngspice exited {code} on {deck}, see {folder / 'ngspice.log'}")
+            check_log(folder / "ngspice.log")
+            errors.append(None)
+        except RecordError as error:
+            errors.append(str(error))
+    return errors
+
+
+def run_decks(name, decks):
+    """Run (folder, deck) pairs side by side and fail on the first deck that failed."""
+    for error in run_side_by_side(name, decks):
+        if error is not None:
+            raise RecordError(error)
 
 
 def simulate(name, deck, corner, lists=None, variables=None, params=None, extra=()):
@@ -334,16 +347,27 @@ def fit_oscillator(corner, results):
 
 # transistor period
 
-def transistor_period(corner, model_period, temp=None, name="oscillator"):
+def transistor_deck(corner, model_period, temp=None, name="oscillator"):
+    """Lay out the macro from power-down at temp; the folder and the deck."""
     # 10 us covers pd, the slowest wake-up of any corner and margin, then 14 periods leave 10 settled ones
     stop = 10e-6 + 14 * model_period
     temp = corner.temp if temp is None else temp
-    folder = simulate(name, "model_oscillator.sp", corner, variables={"temperature": temp, "stop": stop},
-                      extra=["macro.inc"])
+    folder = prepare(name, "model_oscillator.sp", corner, variables={"temperature": temp, "stop": stop},
+                     extra=["macro.inc"])
+    return folder, "model_oscillator.sp"
+
+
+def settled_period_of(folder, corner):
     try:
         return measure.settled_period(str(folder / "clock.txt"), corner.vdd / 2, 10, 0.2)
     except measure.RecordError as error:
         raise RecordError(str(error)) from None
+
+
+def transistor_period(corner, model_period, temp=None, name="oscillator"):
+    folder, deck = transistor_deck(corner, model_period, temp, name)
+    run_decks(name, [(folder, deck)])
+    return settled_period_of(folder, corner)
 
 
 # noise estimate
@@ -447,19 +471,29 @@ def noise_estimate(corner, converter, core_table):
 
 # transistor sweep
 
-def sweep(converter, corner, temps):
-    """The macro's clock at each temperature beside the model's, failures listed; the number of failures."""
+def sweep(converter, corner, temps, jobs=1):
+    """The macro's clock at each temperature beside the model's, jobs temperatures side by side,
+    failures listed; the number of failures."""
+    if jobs < 1:
+        raise RecordError(f"the sweep needs at least one deck at a time, not {jobs}")
     lines = ["# temp_c transistor_mhz model_mhz"]
     failures = 0
-    for temp in temps:
-        model_period = converter.period(temp, corner.vdd, corner.vref)
-        try:
-            transistor = f"{1e-6 / transistor_period(corner, model_period, temp, f'sweep_{temp:g}'):.6f}"
-            reason = ""
-        except RecordError as error:
-            failures += 1
-            transistor, reason = "failed", f"  # {error}"
-        lines.append(f"{temp:g} {transistor} {1e-6 / model_period:.6f}{reason}")
+    temps = list(temps)
+    for first in range(0, len(temps), jobs):
+        batch = temps[first:first + jobs]
+        periods = [converter.period(temp, corner.vdd, corner.vref) for temp in batch]
+        decks = [transistor_deck(corner, period, temp, f"sweep_{temp:g}") for temp, period in zip(batch, periods)]
+        errors = run_side_by_side("sweep", decks)
+        for temp, model_period, (folder, _), error in zip(batch, periods, decks, errors):
+            try:
+                if error is not None:
+                    raise RecordError(error)
+                transistor = f"{1e-6 / settled_period_of(folder, corner):.6f}"
+                reason = ""
+            except RecordError as failure:
+                failures += 1
+                transistor, reason = "failed", f"  # {failure}"
+            lines.append(f"{temp:g} {transistor} {1e-6 / model_period:.6f}{reason}")
     (corner.folder / "sweep.txt").write_text("\n".join(lines) + "\n")
     return failures
 
@@ -541,7 +575,7 @@ def write_report(folder, corner, core, residuals, oscillator, results, figures, 
     (folder / "report.txt").write_text("\n".join(lines) + "\n")
 
 
-def run(corner, sweep_temps=()):
+def run(corner, sweep_temps=(), sweep_jobs=1):
     core_table = core_records(corner)
     core, residuals = fit_core(corner, core_table)
     results = oscillator_records(corner, core_table)
@@ -589,7 +623,7 @@ def run(corner, sweep_temps=()):
     extra["cpu"] += f", {child_cpu():.1f} s in all"
     write_report(corner.folder, corner, core, residuals, oscillator, results, figures, extra)
     if len(sweep_temps):
-        failures = sweep(converter, corner, sweep_temps)
+        failures = sweep(converter, corner, sweep_temps, sweep_jobs)
         if failures:
             raise RecordError(f"{failures} points of the transistor sweep failed, listed in {corner.folder / 'sweep.txt'}")
     return figures
@@ -601,11 +635,13 @@ def main(argv=None):
                         help="temperatures of the oscillator blocks: 0 to 70 C for whole curves, or 30 to 45 C")
     parser.add_argument("--sweep", type=float, nargs=3, metavar=("FROM", "TO", "STEP"),
                         help="also run the macro on transistors over these temperatures, C")
+    parser.add_argument("--sweep-jobs", type=int, default=1,
+                        help="transistor runs of the sweep side by side, one ngspice each")
     args = parser.parse_args(argv)
     try:
         temps = () if args.sweep is None else sweep_temperatures(*args.sweep)
         corner = Corner(os.environ, args.span)
-        figures = run(corner, temps)
+        figures = run(corner, temps, args.sweep_jobs)
     except (RecordError, ValueError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
