@@ -287,7 +287,7 @@ With pd high every bias current is off, the ladder is opened at its vss end and 
 
 .. figure:: wakeup.png
 
-   pd, I_tot and v_cap through a cold wake at tt and 37 °C, slow_cold and 0 °C and fast_hot and 70 °C (``make wake-plots``, then ``make wake-figure``). The peak of I_tot just after pd falls comes from the OTAs' Miller capacitors, which are held at vss in power-down and pull both gate lines down when they reconnect. The figure was made before the replica of the R1 tap path went into the core and has not been made again. Plots of the present core at slow_cold, slow_cold_high and fast_hot (design notes, "Wake-up at slow_cold and the CTAT loop") show one kick and no ringing of I_tot.
+   pd, I_tot and v_cap through a cold wake at tt and 37 °C, slow_cold and 0 °C and fast_hot and 70 °C (``make wake-plots``, then ``make wake-figure``). The peak of I_tot just after pd falls comes from the OTAs' Miller capacitors, which are held at vss in power-down and pull both gate lines down when they reconnect. The figure shows the present core (``make wake-plots`` and ``make wake-figure`` at commit 335da2b, schematic cells). The plots of that run at the four corners and 0, 37 and 70 °C show one kick in every wake and no ringing of I_tot (design notes, "Wake-up at slow_cold and the CTAT loop").
 
 Calibration
 -----------

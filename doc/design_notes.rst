@@ -206,7 +206,7 @@ Wake-up at slow_cold and the CTAT loop
 
 With the larger Miller capacitors that the offset fix needs (2.45 pF in OTA1 and 9.8 pF in OTA2), wake-up at slow_cold grew from 3.6 to about 7.3 µs, which still meets the 20 µs row but misses the 5 µs stretch goal. The plots of that corner show the core loop settled within 2.5 µs of pd falling, and the rest spent by the CTAT loop, whose R2 tap rises from 0.27 to 0.7 V over about 3 µs. At ss and 0 °C, M3 runs in strong inversion with about 1.15 V of gate drive, so g_m3·R2 is near 2 rather than the 18 of weak inversion at tt, and the loop's crossover, and with it its settling, is several times slower there than at the other corners. A smaller OTA2 capacitor (a 50 µm side) brought ctat_loop to 41° at every corner, so it was not kept. The same plots showed I_tot ringing at about 1.8 MHz for three cycles after the overcurrent that the reconnected Miller capacitors cause, losing about half its amplitude each cycle, and gone before the clock's first edge. In the last ``make wake-plots`` run, with the comparator at a 10 µA tail, I_tot at slow_cold and 0 °C rings at about 1.9 MHz with peaks 1.8, 1.3, 0.8 and 0.3 times its settled value above it, so it settles about 2.5 µs after pd falls, and the clock's first edge comes 1.6 µs after pd falls, during the last two cycles. The wake-up bench waits for eight periods within 0.2 % of each other, so this ringing is inside the wake-up figure. Degenerating M3 and its copy with matched resistors would make g_m3·R2 nearly equal over the corners and let OTA2 use a smaller capacitor. That change has not been made.
 
-The ringing was the core loop's, and most of the time at slow_cold went to it. With the replica of the R1 tap path on OTA1's other input and its shorter nulling resistor (section "Core loop ringing behind the R1 tap mux") the wakeup bench gives 3.45 µs at tt, 4.67 µs at slow_cold, 3.49 µs at slow_cold_high and 2.80 µs at fast_hot (``signoff sim signoff/tfc.toml wakeup`` at each corner), against 3.56, 7.38, 5.61 and 2.54 µs before, so the stretch goal was met at the four locked corners. After R1's fixed part moved to R2's law, the only change to the cells between the runs, the clean-clone ``.ci/run`` at commit 8eb435a gave 3.48, 5.70, 3.24 and 2.81 µs, so slow_cold misses the goal again by 0.7 µs. The 5.70 µs is the wake after a run. On the present core ``signoff sim signoff/tfc.toml wakeup --corner slow_cold`` gives 4.00 µs for the cold wake and 5.70 µs for the wake after a run, with a settled period of 1114.3 ns. In the wake after a run the periods that start 3.47, 4.59 and 5.70 µs after pd falls lie +0.46, +0.200 and +0.04 % from the settled period, so the second lies just outside the 0.2 % band and the figure is the edge one period (1.11 µs) later. The wake plot of slow_cold at 0 °C on the same core (``signoff sim benches/probes.toml wake_nodes --schematic --corner slow_cold --at temp=0``) shows I_tot surging to about ten times its settled value for about 1.5 µs after pd falls, which pulls the R2 tap (sense2) down to 0.3 V. The tap then climbs back to 0.7 V over about 3 µs while OTA2 slews gate_c, and the periods approach the settled one from above with a time constant of about 1.3 µs. The miss is thus the tail of the CTAT loop's recovery from the surge that the power-down state after a run causes (section "Surge on a wake after a run at slow_cold_high"), lying at the band's edge, and R1's new string moved it by a fraction of a period. Holding the amplifiers' tails or the emitters in power-down, or a faster slew of OTA2, would shorten it. Neither was built, because either changes the core after the records of its second revision were made. Over the 20 seeds of ``make mismatch`` on the present core wake-up is 2.62 to 3.63 µs at tt and 2.80 to 3.97 µs at slow_cold_high. The wake plots of slow_cold at 0 °C (``signoff sim benches/probes.toml wake_nodes --schematic --corner slow_cold --at temp=0``) show one kick in each wake and no ringing of I_tot. After the cold wake I_tot overshoots to about four times its settled value and falls smoothly as the R2 tap climbs from 0.3 to 0.7 V over about 3 µs, so the CTAT loop now sets the tail. After a run the overshoot reaches about ten times for about 1.5 µs and the clock's first periods are short, and I_tot is settled about 3 µs after pd falls. The same plots of fast_hot and slow_cold_high at 0 and 70 °C (``--corner fast_hot,slow_cold_high --at temp=0,70``) show one kick in each wake, no ringing, and after a run a surge of I_tot to 7 to 12 times its settled value for about 1 µs, a short dip below it and a smooth recovery within about 3 µs. The wakes at tt and at 37 °C were not plotted on this core. M3 was not degenerated.
+The ringing was the core loop's, and most of the time at slow_cold went to it. With the replica of the R1 tap path on OTA1's other input and its shorter nulling resistor (section "Core loop ringing behind the R1 tap mux") the wakeup bench gives 3.45 µs at tt, 4.67 µs at slow_cold, 3.49 µs at slow_cold_high and 2.80 µs at fast_hot (``signoff sim signoff/tfc.toml wakeup`` at each corner), against 3.56, 7.38, 5.61 and 2.54 µs before, so the stretch goal was met at the four locked corners. After R1's fixed part moved to R2's law, the only change to the cells between the runs, the clean-clone ``.ci/run`` at commit 8eb435a gave 3.48, 5.70, 3.24 and 2.81 µs, so slow_cold misses the goal again by 0.7 µs. The 5.70 µs is the wake after a run. On the present core ``signoff sim signoff/tfc.toml wakeup --corner slow_cold`` gives 4.00 µs for the cold wake and 5.70 µs for the wake after a run, with a settled period of 1114.3 ns. In the wake after a run the periods that start 3.47, 4.59 and 5.70 µs after pd falls lie +0.46, +0.200 and +0.04 % from the settled period, so the second lies just outside the 0.2 % band and the figure is the edge one period (1.11 µs) later. The wake plot of slow_cold at 0 °C on the same core (``signoff sim benches/probes.toml wake_nodes --schematic --corner slow_cold --at temp=0``) shows I_tot surging to about ten times its settled value for about 1.5 µs after pd falls, which pulls the R2 tap (sense2) down to 0.3 V. The tap then climbs back to 0.7 V over about 3 µs while OTA2 slews gate_c, and the periods approach the settled one from above with a time constant of about 1.3 µs. The miss is thus the tail of the CTAT loop's recovery from the surge that the power-down state after a run causes (section "Surge on a wake after a run at slow_cold_high"), lying at the band's edge, and R1's new string moved it by a fraction of a period. Holding the amplifiers' tails or the emitters in power-down, or a faster slew of OTA2, would shorten it. Neither was built, because either changes the core after the records of its second revision were made. Over the 20 seeds of ``make mismatch`` on the present core wake-up is 2.62 to 3.63 µs at tt and 2.80 to 3.97 µs at slow_cold_high. The wake plots of slow_cold at 0 °C (``signoff sim benches/probes.toml wake_nodes --schematic --corner slow_cold --at temp=0``) show one kick in each wake and no ringing of I_tot. After the cold wake I_tot overshoots to about four times its settled value and falls smoothly as the R2 tap climbs from 0.3 to 0.7 V over about 3 µs, so the CTAT loop now sets the tail. After a run the overshoot reaches about ten times for about 1.5 µs and the clock's first periods are short, and I_tot is settled about 3 µs after pd falls. The same plots of fast_hot and slow_cold_high at 0 and 70 °C (``--corner fast_hot,slow_cold_high --at temp=0,70``) show one kick in each wake, no ringing, and after a run a surge of I_tot to 7 to 12 times its settled value for about 1 µs, a short dip below it and a smooth recovery within about 3 µs. ``make wake-plots`` at commit 335da2b then plotted both wakes at the four corners and 0, 37 and 70 °C on the present core. Each of the 24 wakes shows one kick, the gate lines settling after one overshoot within about 2 µs, I_tot surging to 8 to 35 µA for about 1 µs while the clock runs fast, and then a smooth approach to its settled value with no ringing or second kick. At slow_cold the R2 tap dips and climbs back over 2 to 3 µs in both wakes, the slowest recovery of the set. M3 was not degenerated.
 
 Two attempts in the amplifiers came before the replica, each run with ``signoff sim signoff/tfc.toml wakeup`` and the loop benches on cells that were not kept. Smaller Miller capacitors with longer nulling resistors (OTA1 28/100 µm and OTA2 60/90 µm, capacitor side and resistor length) gave 2.76, 4.75, 5.04 and 1.80 µs at tt, slow_cold, slow_cold_high and fast_hot, with the CTAT loop at 52.7°. M3 and xmc_copy as 16/4 µm devices over 25 R2 units each, with OTA2 at 52/110 µm, gave 4.81 µs at slow_cold and 5.09 µs at slow_cold_high. The operating points of that work also showed that M3 (2/8 µm) carries 2.23 µA with a g_m of 7.9 to 8.8 µS at all four corners, so g_m3·R2 is about 2.5 everywhere and the strong-inversion reading above does not hold. With I_C settled sooner, I_tot rang down to 0.1 µA after the kick released, and a stronger degeneration left OTA2 without gain at trim code 0 at slow_cold. Neither was kept. Both runs also showed that in power-down after a run the amplifiers' tail nodes fall to vss and take Q1's emitter to −0.47 V and Q2's to −0.23 V through the pairs' capacitance, which causes the surge on the second wake.
 
