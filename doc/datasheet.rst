@@ -216,19 +216,19 @@ The source column names the run. "Extracted" means that tfc_comp, tfc_timing and
      - %
      - Model, sign-off
    * - Error after the fit, 0 °C, nominal seed
-     - −1.44
-     - −1.30
+     - −1.45
+     - −1.31
      - −1.19
      - °C
      - Transistors, make temperature-sweep
    * - Error after the fit, 70 °C, nominal seed
-     - −1.13
-     - −1.03
+     - −1.12
+     - −1.02
      - −0.98
      - °C
      - Transistors, make temperature-sweep
    * - Counts per °C, 5 ms window, 37 °C
-     - 71.9
+     - 71.8
      - 92.1
      - 121.0
      - counts/°C
@@ -246,7 +246,7 @@ The source column names the run. "Extracted" means that tfc_comp, tfc_timing and
      - °C rms
      - Model, make temperature-sweep
 
-The rows marked sign-off come from ``signoff run signoff/tfc.toml`` at the commit named above, run on 2026-12-23 with the model on its path. The rows marked make temperature-sweep come from the recorded sweep (``results/temperature_sweep.txt``), made with R1's fixed part on R2's law, the model's supply curves and the estimated routes between cells. Over 0 to 70 °C the error after the fit misses the 0.3 °C aim of the plain mode at every corner, mostly through the comparator loop's delays, as the design notes explain ("Parts of the error after the fit over 0 to 70 °C"). The wake-up stretch goal of 5 µs is missed at slow_cold (7.38 µs) and slow_cold_high (5.61 µs), where the CTAT loop settles slowly. The binding limit is 20 µs.
+The rows marked sign-off come from ``signoff run signoff/tfc.toml`` at the commit named above, run on 2026-12-23 with the model on its path. The rows marked make temperature-sweep come from the recorded sweep (``results/temperature_sweep.txt``, ``make temperature-sweep`` at commit 335da2b), made on the present core with the model's supply curves and the estimated routes between cells. Over 0 to 70 °C the error after the fit misses the 0.3 °C aim of the plain mode at every corner, mostly through the comparator loop's delays, as the design notes explain ("Parts of the error after the fit over 0 to 70 °C"). The wake-up stretch goal of 5 µs is missed at slow_cold (7.38 µs) and slow_cold_high (5.61 µs), where the CTAT loop settles slowly. The binding limit is 20 µs.
 
 Conversion timing
 -----------------
@@ -309,7 +309,7 @@ The trims only centre the clock and its slope, and the fit removes what is left.
 
 The prediction in step 3 treats the two trims as independent, which the trim sweep, run one trim at a time, does not test. Whatever it misses is removed by the second calibration, because the fit never uses the prediction.
 
-The core limits the pairs. At trim_r1 of 12 or more with trim_r2 of 3 or less, (R1 + R2)/R1 falls to 16 to 17, so near V_BE/V_PTAT at 0 °C that I_tot is a small difference and OTA1's offset, multiplied by (R1 + R2)/R1, decides whether the clock runs at all. Under mismatch the pair 15 and 0 can stop the clock or let it run at a few tens of kilohertz at slow_cold and 0 °C (design review, case R24). The trim decoder therefore clears bit 2 of trim_r1 in that corner of the code plane, so those pins act as trim_r1 − 4 and no setting of the pins can take the clock there. The calibration procedure never chooses such a pair. The slowest permitted pair is trim_r1 = 11 with trim_r2 = 0, which the pins 15 and 0 also give. Over 20 mismatch seeds at slow_cold and 0 °C (``make trim-slowest``, ``results/trim_slowest.txt``, extracted) every seed settles within 0.2 % at 0.166 to 0.639 MHz, above the 0.136 MHz that the sample guard covers. The fastest pair (trim_r1 = 0, trim_r2 = 15) gives 4.55 MHz at fast_hot and 70 °C (``make trim-fastest`` at commit eac3b49, ``results/trim_fastest.txt``), below the 5 MHz at which tfc_ctrl is timed and tested. The sensitivity row of 0.8 to 1.5 %/°C holds at code 8. At trim_r1 code 0 the sweep gives 0.789 %/°C, and codes 1 to 15 give 0.814 to 1.290 %/°C.
+The core limits the pairs. At trim_r1 of 12 or more with trim_r2 of 3 or less, (R1 + R2)/R1 falls to 16 to 17, so near V_BE/V_PTAT at 0 °C that I_tot is a small difference and OTA1's offset, multiplied by (R1 + R2)/R1, decides whether the clock runs at all. Under mismatch the pair 15 and 0 can stop the clock or let it run at a few tens of kilohertz at slow_cold and 0 °C (design review, case R24). The trim decoder therefore clears bit 2 of trim_r1 in that corner of the code plane, so those pins act as trim_r1 − 4 and no setting of the pins can take the clock there. The calibration procedure never chooses such a pair. The slowest permitted pair is trim_r1 = 11 with trim_r2 = 0, which the pins 15 and 0 also give. Over 20 mismatch seeds at slow_cold and 0 °C (``make trim-slowest``, ``results/trim_slowest.txt``, extracted) every seed settles within 0.2 % at 0.166 to 0.639 MHz, above the 0.136 MHz that the sample guard covers. The fastest pair (trim_r1 = 0, trim_r2 = 15) gives 4.55 MHz at fast_hot and 70 °C (``make trim-fastest`` at commit eac3b49, ``results/trim_fastest.txt``), below the 5 MHz at which tfc_ctrl is timed and tested. The sensitivity row of 0.8 to 1.5 %/°C holds at code 8. On the present core the trim sweep at tt and 37 °C (``make trim-sweep`` at commit eac3b49, ``results/trim_sweep.txt``) gives 0.758 and 0.782 %/°C at trim_r1 codes 0 and 1 with trim_r2 at 8, below the row, and 0.808 to 1.263 %/°C at codes 2 to 15. The clock runs from 2.594 MHz at trim_r1 code 0 to 1.392 MHz at code 15. Every trim_r2 code with trim_r1 at 8 stays inside the row, at 1.407 %/°C (code 0, 1.452 MHz) to 0.806 %/°C (code 15, 2.132 MHz). A part that needs trim_r1 below 2 to centre its clock reads with less than 0.8 %/°C, which the two-point fit calibrates but which lowers the counts per °C by up to 23 %.
 
 Resolution
 ----------

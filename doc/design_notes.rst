@@ -686,3 +686,5 @@ No value or law of R1 within reach of the string brings the error to 0.3 °C. Th
 A 4 % change of R1, two trim steps and about 8 % of clock, moves the error by less than 0.01 °C at every corner. An R1 without any temperature coefficient would still leave −0.67 to −0.96 °C at 0 °C. With tc2 at zero, R1 would need a tc1 between −1370 and −1020 ppm/K to meet 0.3 °C at all four corners (−1530 to −730 ppm/K at tt alone). Every resistor body in the sign-off's model set has a positive tc1 and its poly heads have none, so no string of the kit's resistors gives R1 that law, and the error is left for the curvature-corrected mode. That mode must bend the clock up by 1.2 to 1.4 °C at 0 °C and 1.0 to 1.1 °C at 70 °C, and the shape it needs is set by the loop delays' share of the period as much as by V_BE.
 
 The runs, each with the model bench on the path, were ``signoff sim benches/sweeps.toml model_span --samples 0`` with ``--corner tt -j 1 --out build/temperature_sweep/run``, ``--corner slow_cold -j 1 --out build/temperature_sweep/run_slow_cold`` and ``--corner slow_cold_high,fast_hot -j 2 --out build/temperature_sweep/run_rest``. The folders of the other three corners were linked under the first run folder, the three logs joined, and ``make temperature-sweep-table`` wrote ``results/temperature_sweep.txt``, whose exit status of 1 is the missed 0.3 °C aim. The parts come from the model bench's ramp records at 0, 10, 20, 30, 37, 45, 55 and 70 °C and its core operating points, so between those temperatures they follow the spline through the ramp figures. ``make temperature-sweep`` as one command, ``make model-seeds`` on this string, and the parts under the per-device head law were not run.
+
+The table and figures above come from the string before the replica of the R1 tap path went in. On the present core ``make temperature-sweep`` ran as one command at commit 335da2b. The first try of that command, with the sweep's 17 transistor runs one after another inside each corner's model bench, passed the 30 minutes that signoff gives a run on a machine shared with other records, and every corner gave no value. The model bench now runs the sweep's temperatures two at a time, and the bench in ``benches/sweeps.toml`` may take 60 minutes. The transistor clock then reads −1.19 (slow_cold) to −1.45 °C (fast_hot) at 0 °C and −0.98 to −1.12 °C at 70 °C after the fit, −1.31 and −1.02 °C at tt, and the model's curve lies within 0.07 °C of it. At tt the parts are −0.509 and −0.477 °C for I_tot alone, −1.072 and −0.760 °C for the loop delays at their 37 °C values, +0.345 and +0.244 °C for the delays' own law, and less than 0.07 °C for the mirror, C_T and the ladder, at 0 and 70 °C, so the split is the one found before. The delays take 4.73, 7.17 and 8.93 % of the period at 0, 37 and 70 °C at tt. ``make model-seeds`` was run on the present core at commit eac3b49 (``results/model_seeds.txt``): over 20 seeds at tt model.inaccuracy_c is 0.132 to 0.145 °C.
