@@ -359,7 +359,7 @@ What was not run
 - Only tfc_comp, tfc_timing and tfc_mirror are drawn. The core, the OTAs, the start-up circuit and the ladder are simulated from their schematics with estimated wire loads, and no layout of the whole macro exists.
 - Extraction is capacitance only. Wire resistance is not extracted.
 - Mismatch is run at tt over 20 seeds for the oscillator, the sensitivity, the comparator, wake-up and the offsets, at slow_cold_high for wake-up, and for the model at tt (``results/mismatch.txt``, ``results/model_seeds.txt``). It is not run at the other corners.
-- The present core (R1's fixed part on R2's law and the replica of the R1 tap path) has its own records of mismatch, the slowest trim pair and the core loop's margins. The crossings (``results/crossings.txt``), the fastest trim pair (``results/trim_fastest.txt``), the trim sweep (``results/trim_sweep.txt``) and the model's seeds (``results/model_seeds.txt``) were made on earlier cores and have not been made again. The temperature sweep was made with R1's new string before the replica went in, which changes no operating point.
+- The records were made again on the present core (R1's fixed part on R2's law and the replica of the R1 tap path): mismatch, the slowest and fastest trim pairs, the core loop's margins, the crossings, the trim sweep, the temperature sweep, the model's seeds and the wake plots (``results/``, each naming the command that made it). The figures of this datasheet name their run.
 - The supply, active power and power-down current rows are judged at tt only.
 - The noise figure is an estimate from .noise, not a measurement of repeated readings.
 - Aging, package stress and self-heating are not modelled.

@@ -260,7 +260,7 @@ The signed-off macro was reviewed by reading its netlists, benches, layout scrip
    * - R34
      - The curvature was put on R1's short units, whose end resistance gives R1 a tc2 of about 5.6 ppm/K² against R2's 1.2.
      - serious
-     - R1's fixed part is two R2 units and one step pair. Under the model set that signoff uses the unit ends carry no temperature coefficient, so the change makes I_tot more concave there, and the error after the 32/42 °C fit stays at −1.19 to −1.44 °C at 0 °C, mostly from the comparator loop's delays (design notes, "R1 on R2's temperature law" and "Parts of the error after the fit over 0 to 70 °C"). The correction's shape belongs to the curvature-corrected mode, which is not built.
+     - R1's fixed part is two R2 units and one step pair. Under the model set that signoff uses the unit ends carry no temperature coefficient, so the change makes I_tot more concave there, and the error after the 32/42 °C fit stays at −1.19 to −1.45 °C at 0 °C and −0.98 to −1.12 °C at 70 °C on the present core (``make temperature-sweep`` at commit 335da2b), mostly from the comparator loop's delays (design notes, "R1 on R2's temperature law" and "Parts of the error after the fit over 0 to 70 °C"). The correction's shape belongs to the curvature-corrected mode, which is not built.
      - ``make resistor-law`` and ``make temperature-sweep``
    * - R35
      - The correction's constant and linear parts take fast_hot above the frequency row and the sensitivity down.
