@@ -230,7 +230,7 @@ Comparator delay against supply at the sf corners
 
 The crossing runs (``make crossings``, ``results/crossings.txt``) meet every row at the seven extra corners, but the comparator's delay_shift_ns reaches 3.64 ns at sf, against 0.37 ns budgeted and 0.37 to 0.95 ns at the other corners. At sf the slow NMOS sink and the fast PMOS pull-up of the push-pull gain stage are unbalanced, so one decision depends on how far decide must swing, and that swing scales with vdd. The supply row is judged at tt only, where the period changes by 0.018 %. At sf the 4 t_d term alone would move the period by about 2.7 % over 1.62 to 1.98 V. No change was made for it at first. The faster comparator of "Comparator delay under mismatch" below then brought delay_shift_ns to 0.64 ns at sf and 0.66 to 0.97 ns at the other crossings (0.81 ns at tt), in the crossing runs made after that change. The datasheet's supply regulation figure is taken from the tt corner and says so.
 
-``make crossings`` was run again on the present core at commit eac3b49. Every row holds at the seven crossing corners: comparator_delay 10.3 to 13.9 ns (fast_hot_rc_high), frequency 1.505 to 2.494 MHz, sensitivity 0.977 to 0.985 %/°C, wake-up 2.94 to 4.50 µs (sf_cold_low), so the 5 µs stretch holds there too, start-up 0.58 to 1.31 µs, core loop 58.6° (sf_hot_high) to 68.4° and CTAT loop 56.9° (slow_cold_rc_low) to 82.8°. At tt the comparator's delay_shift_ns is 1.09 ns at sf and 0.50 to 0.94 ns at the other crossings, but 2.70 ns at tt and 0 °C against 0.60 ns at 70 °C. The transistor clocks of slow_cold and slow_cold_high, which differ only in supply, differ by 0.39 % at 0 °C and 0.11 % at 70 °C (``make temperature-sweep``), so the supply dependence at 0 °C is about three times that at 37 °C, where the supply row is judged. It stays within the row's 0.5 %. At tt and 0 °C the clock of 1.165 MHz is below the frequency row's 1.2 MHz, which is defined at 37 °C, and function_tt holds the clock at 0 and 70 °C.
+``make crossings`` was run again on the present core at commit eac3b49. Every row holds at the seven crossing corners: comparator_delay 10.3 to 13.9 ns (fast_hot_rc_high), frequency 1.505 to 2.494 MHz, sensitivity 0.977 to 0.985 %/°C, wake-up 2.94 to 4.50 µs (sf_cold_low), so the 5 µs stretch holds there too, start-up 0.58 to 1.31 µs, core loop 58.6° (sf_hot_high) to 68.4° and CTAT loop 56.9° (slow_cold_rc_low) to 82.8°. The comparator's delay_shift_ns is 1.09 ns at sf and 0.50 to 0.94 ns at the other crossing corners, but 2.70 ns at tt and 0 °C against 0.60 ns at tt and 70 °C. The transistor clocks of slow_cold and slow_cold_high, which differ only in supply, differ by 0.39 % at 0 °C and 0.11 % at 70 °C (``make temperature-sweep``), so the supply dependence at 0 °C is about three times that at 37 °C, where the supply row is judged. It stays within the row's 0.5 %. At tt and 0 °C the clock of 1.165 MHz is below the frequency row's 1.2 MHz, which is defined at 37 °C, and function_tt holds the clock at 0 and 70 °C.
 
 Comparator delay under mismatch
 -------------------------------
