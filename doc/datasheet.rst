@@ -107,7 +107,7 @@ Electrical characteristics
 
 The least, typical and greatest figures are taken over the four sign-off corners with both trims at code 8: tt (1.8 V, 37 °C, vref 1.2 V), slow_cold (ss, 1.62 V, 0 °C, vref 1.23 V, resistors and capacitors high), slow_cold_high (ss, 1.98 V, 0 °C, vref 1.23 V, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 °C, vref 1.17 V, resistors and capacitors low). The typical figure is the one at tt. A row with a temperature in its conditions is run at that temperature at every corner. A row with only a typical figure is run at tt alone.
 
-The source column names the run. "Extracted" means that tfc_comp, tfc_timing and tfc_mirror are simulated from their layout (capacitance only) inside the macro and the other cells from their schematics with estimated wire loads. "Model" means the error and noise model of ``model/``, whose parameters come from block simulations of the same cells at the same corner. Sign-off is ``signoff run signoff/tfc.toml`` in a clean-clone run of ``.ci/run`` at commit 426a588.
+The source column names the run. "Extracted" means that tfc_comp, tfc_timing and tfc_mirror are simulated from their layout (capacitance only) inside the macro and the other cells from their schematics with estimated wire loads. "Model" means the error and noise model of ``model/``, whose parameters come from block simulations of the same cells at the same corner. Sign-off is ``signoff run signoff/tfc.toml`` in a clean-clone run of ``.ci/run`` at commit 6067116.
 
 .. list-table::
    :header-rows: 1
@@ -120,56 +120,56 @@ The source column names the run. "Extracted" means that tfc_comp, tfc_timing and
      - Unit
      - Source
    * - Clock frequency, 37 °C
-     - 1.476
-     - 1.893
-     - 2.481
+     - 1.447
+     - 1.870
+     - 2.488
      - MHz
      - Extracted, sign-off
    * - Clock spread, 37 °C, 10 mismatch seeds at tt, mean ± 3σ
-     - 1.542
+     - 1.562
      -
-     - 2.153
+     - 2.137
      - MHz
      - Extracted, sign-off
    * - Sensitivity (f42 − f32)/(10 f37)
-     - 1.007
-     - 1.007
-     - 1.011
+     - 0.972
+     - 0.984
+     - 0.995
      - %/°C
      - Extracted, sign-off
    * - Clock at 0 °C and at 70 °C, whole macro at tt
-     - 1.167
+     - 1.165
      -
-     - 2.505
+     - 2.458
      - MHz
      - Extracted, sign-off (system bench)
    * - Period change, vdd 1.62 to 1.98 V, 37 °C
      -
-     - 0.028
+     - 0.025
      -
      - %
      - Extracted, sign-off
    * - Comparator delay at the ramp slope, 37 °C
-     - 10.16
-     - 11.42
-     - 13.32
+     - 10.31
+     - 11.68
+     - 13.95
      - ns
      - Extracted, sign-off
    * - Wake-up, pd falling to a settled clock
-     - 2.54
-     - 3.56
-     - 7.38
+     - 2.81
+     - 3.48
+     - 5.70
      - µs
      - Extracted, sign-off
    * - Start-up on a 100 µs supply ramp with pd low
-     - 1.00
-     - 1.30
-     - 2.25
+     - 0.69
+     - 0.80
+     - 1.60
      - µs
      - Extracted, sign-off
    * - Power from vdd and vref, converting, 37 °C
      -
-     - 109.4
+     - 108.8
      -
      - µW
      - Extracted, sign-off
@@ -180,15 +180,15 @@ The source column names the run. "Extracted" means that tfc_comp, tfc_timing and
      - nA
      - Extracted, sign-off
    * - Phase margin, PTAT core loop
-     - 78.1
-     - 83.2
-     - 93.6
+     - 59.9
+     - 63.3
+     - 73.3
      - °
      - Extracted, sign-off
    * - Phase margin, CTAT loop
      - 68.9
-     - 69.6
-     - 69.6
+     - 69.5
+     - 69.5
      - °
      - Extracted, sign-off
    * - Count error of a conversion, 12.5 µs window
@@ -199,7 +199,7 @@ The source column names the run. "Extracted" means that tfc_comp, tfc_timing and
      - Extracted, sign-off (system bench)
    * - Error after the fit, 30 to 45 °C, worst of 20 seeds at tt
      -
-     - 0.136
+     - 0.145
      -
      - °C
      - Model, sign-off (systematic error plus the 3σ frozen calibration error of 100 averaged conversions)
@@ -211,8 +211,8 @@ The source column names the run. "Extracted" means that tfc_comp, tfc_timing and
      - Model, make temperature-sweep
    * - Model period against transistors, 37 °C
      - 0.051
-     - 0.058
-     - 0.058
+     - 0.056
+     - 0.064
      - %
      - Model, sign-off
    * - Error after the fit, 0 °C, nominal seed
@@ -246,7 +246,7 @@ The source column names the run. "Extracted" means that tfc_comp, tfc_timing and
      - °C rms
      - Model, make temperature-sweep
 
-The rows marked sign-off come from ``signoff run signoff/tfc.toml`` at the commit named above, run on 2026-12-23 with the model on its path. The rows marked make temperature-sweep come from the recorded sweep (``results/temperature_sweep.txt``, ``make temperature-sweep`` at commit 335da2b), made on the present core with the model's supply curves and the estimated routes between cells. Over 0 to 70 °C the error after the fit misses the 0.3 °C aim of the plain mode at every corner, mostly through the comparator loop's delays, as the design notes explain ("Parts of the error after the fit over 0 to 70 °C"). The wake-up stretch goal of 5 µs is missed at slow_cold (7.38 µs) and slow_cold_high (5.61 µs), where the CTAT loop settles slowly. The binding limit is 20 µs.
+The rows marked sign-off come from ``signoff run signoff/tfc.toml`` at the commit named above, run on 2026-12-24 with the model on its path. The rows marked make temperature-sweep come from the recorded sweep (``results/temperature_sweep.txt``, ``make temperature-sweep`` at commit 335da2b), made on the present core with the model's supply curves and the estimated routes between cells. Over 0 to 70 °C the error after the fit misses the 0.3 °C aim of the plain mode at every corner, mostly through the comparator loop's delays, as the design notes explain ("Parts of the error after the fit over 0 to 70 °C"). The wake-up stretch goal of 5 µs is met at tt, slow_cold_high and fast_hot and missed at slow_cold (5.70 µs). There the cold wake takes 4.00 µs, and the wake after a run misses because its period 4.59 µs after pd falls lies 0.200 % from the settled one, just outside the 0.2 % band, in the tail of the CTAT loop's recovery. The binding limit is 20 µs.
 
 Conversion timing
 -----------------
@@ -283,7 +283,7 @@ The 5 ms conversion is carried by the model, which computes the counts of a 5000
 Power-down and wake-up
 ----------------------
 
-With pd high every bias current is off, the ladder is opened at its vss end and C_T is held at vss, so the supply current is leakage only. When pd falls, a start-up kick into Q1's emitter starts the core once, a latch keeps the kick off until pd rises again, and the clock settles within the wake-up time of the table. blank_cycles must cover it. 20 cycles at 1 MHz are above the greatest wake-up time at the corners (7.33 µs at slow_cold). vref must come from a source of at most 100 Ω, because the ladder's current steps from zero to about 4.4 µA at every wake-up.
+With pd high every bias current is off, the ladder is opened at its vss end and C_T is held at vss, so the supply current is leakage only. When pd falls, a start-up kick into Q1's emitter starts the core once, a latch keeps the kick off until pd rises again, and the clock settles within the wake-up time of the table. blank_cycles must cover it. 20 cycles at 1 MHz are above the greatest wake-up time at the corners (5.70 µs at slow_cold). vref must come from a source of at most 100 Ω, because the ladder's current steps from zero to about 4.4 µA at every wake-up.
 
 .. figure:: wakeup.png
 

@@ -389,6 +389,68 @@ The longest single runs of ``signoff run signoff/tfc.toml`` set the wall time, b
 
 The system deck alone fell from 79,354 to 27,277 time points at tt (1651 s to 569 s, side by side with other runs on a loaded machine). The whole clean-clone ``.ci/run`` at 426a588 took 4032 s on this 8-core machine under the load described above, against the 25-minute aim. The wall times of its macro runs add up to about 360 minutes, against the 167 CPU minutes that the review of the signed-off macro gives for its whole clean-clone run, so the runs were slowed by sharing the cores and the aim could not be judged from it. A timing of ``.ci/run`` on a quiet machine has not been made since the records were shortened.
 
+The figures above run from each run's command line to the end of its log. signoff writes every run's command line when it lays out the whole run, so they include the time that each run waited for a core, and a late run looked long. ``benches/run_times.py`` now takes each run from the birth of its log, which the run creates when it starts, and ``.ci/run`` also prints the order in which the macro's runs started. In the clean-clone ``.ci/run`` at commit 6067116 on 2026-12-24, with no other run on the 8-core machine, the whole job took 1590 s: the macro's spec rows 1242 s, its planted faults 325 s after them, and the drawn cells' configurations, which ran beside the macro, 91, 38 and 14 s of spec rows each. The macro's runs took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Total
+     - Longest
+   * - startup
+     - 4
+     - 1103 s
+     - 375 s
+   * - wakeup
+     - 4
+     - 819 s
+     - 262 s
+   * - sensitivity
+     - 4
+     - 837 s
+     - 252 s
+   * - comparator
+     - 4
+     - 903 s
+     - 251 s
+   * - model
+     - 24
+     - 2317 s
+     - 199 s
+   * - system
+     - 6
+     - 752 s
+     - 163 s
+   * - power
+     - 1
+     - 140 s
+     - 140 s
+   * - oscillator
+     - 14
+     - 1048 s
+     - 116 s
+   * - supply
+     - 1
+     - 102 s
+     - 102 s
+   * - flow
+     - 1
+     - 97 s
+     - 97 s
+   * - logic
+     - 1
+     - 20 s
+     - 20 s
+   * - core_loop, ctat_loop
+     - 8
+     - 51 s
+     - 7 s
+
+The 72 runs add up to 8189 s, so the eight cores were busy for about 83 % of the spec group. The runs start in the order of the specification's rows in the locked file, not in the order of the benches in ``signoff/tfc.toml``. A copy of that file with the longest benches first was in the run above and changed nothing: the comparator's runs started first, and the four start-up runs, the longest, started last, at 857 to 862 s, and ended the spec group at 1238 s (fast_hot, 375 s). The benches are back in their first order. The planted faults ran side by side, two runs of each at a time.
+
+Three changes came between the clean-clone runs at commits 745fff3 (2084 s) and 8eb435a (2051 s, of which 1433 s of spec rows and 561 s of faults) and this one. The model bench runs its ramp block as one ngspice for each supply, side by side, so a nominal run of the model took 161 to 199 s, and the planted Q2 fault, which runs the model at the four corners, no longer sets the length of the fault group. The model's figures are unchanged (at tt a period of 534.46 against 534.75 ns on transistors, before and after). The drawn cells' configurations run at a lower priority (nice 5), and the tests run while the sign-off runs. The two earlier runs were not timed on a quiet machine, so the share of each change is not separated. The start-up runs are now the tail: they start last and take up to 375 s, most of it on the first 100 µs of the supply ramp at the clock benches' 2 ns step. A coarser step on that ramp, which the start-up figure's 1 % band may allow, has not been studied.
+
 Wiring between the drawn cells
 ------------------------------
 

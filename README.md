@@ -18,25 +18,25 @@ charges and discharges one cap_mim_m3_1 capacitor between two taps of a resistor
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` (which runs `signoff run signoff/tfc.toml` with the model on its path) at commit 426a588 on 2026-12-23, with trim codes at mid range (8) unless the row says otherwise. The corners are tt (1.8 V, 37 °C, vref 1.2 V), slow_cold (ss, 1.62 V, 0 °C, vref 1.23 V, high resistors and capacitors), slow_cold_high (ss, 1.98 V, 0 °C, vref 1.23 V, high resistors and capacitors) and fast_hot (ff, 1.98 V, 70 °C, vref 1.17 V, low resistors and capacitors). A row marked with a temperature runs at that temperature at every corner, and the others at the corner's own temperature. Every bench of the macro simulates tfc_mirror, tfc_timing and tfc_comp extracted from their layout (capacitance only), the other cells from their schematics with estimated wire loads, and the routes between cells as estimated loads in tfc_top. signoff labels such a figure "schematic", because not every cell is drawn.
+The figures below come from a clean-clone run of `.ci/run` (which runs `signoff run signoff/tfc.toml` with the model on its path) at commit 6067116 on 2026-12-24, with trim codes at mid range (8) unless the row says otherwise. The corners are tt (1.8 V, 37 °C, vref 1.2 V), slow_cold (ss, 1.62 V, 0 °C, vref 1.23 V, high resistors and capacitors), slow_cold_high (ss, 1.98 V, 0 °C, vref 1.23 V, high resistors and capacitors) and fast_hot (ff, 1.98 V, 70 °C, vref 1.17 V, low resistors and capacitors). A row marked with a temperature runs at that temperature at every corner, and the others at the corner's own temperature. Every bench of the macro simulates tfc_mirror, tfc_timing and tfc_comp extracted from their layout (capacitance only), the other cells from their schematics with estimated wire loads, and the routes between cells as estimated loads in tfc_top. signoff labels such a figure "schematic", because not every cell is drawn.
 
 | Row | Limit | tt | slow_cold | slow_cold_high | fast_hot | Source |
 |---|---|---|---|---|---|---|
-| comparator_delay, at 37 °C | ≤ 20 ns | 11.42 | 12.87 | 13.32 | 10.16 | comparator bench |
-| frequency, at 37 °C | 1.2 to 3 MHz | 1.893 | 1.476 | 1.479 | 2.481 | oscillator bench |
-| frequency_mismatch, at 37 °C, 10 seeds | mean ± 3σ inside 1.2 to 3 MHz | 1.542 to 2.153 | | | | oscillator bench |
-| sensitivity, at 37 °C | 0.8 to 1.5 %/°C | 1.007 | 1.011 | 1.007 | 1.008 | sensitivity bench |
-| supply_period, at 37 °C | ≤ 0.5 % | 0.028 | | | | supply bench |
-| wakeup | ≤ 20 µs (stretch 5) | 3.56 | 7.38 | 5.61 | 2.54 | wakeup bench |
-| active_power, at 37 °C | ≤ 120 µW | 109.4 | | | | power bench |
-| powerdown_current, at 37 °C | ≤ 50 nA | 8.08 | | | | power bench |
-| function_tt, at 0 and 70 °C | 1.0 to 3.5 MHz | 1.167 and 2.505 | | | | system bench |
+| comparator_delay, at 37 °C | ≤ 20 ns | 11.68 | 13.95 | 13.71 | 10.31 | comparator bench |
+| frequency, at 37 °C | 1.2 to 3 MHz | 1.870 | 1.447 | 1.450 | 2.488 | oscillator bench |
+| frequency_mismatch, at 37 °C, 10 seeds | mean ± 3σ inside 1.2 to 3 MHz | 1.562 to 2.137 |  |  | 
+| sensitivity, at 37 °C | 0.8 to 1.5 %/°C | 0.984 | 0.995 | 0.991 | 0.972 | sensitivity bench |
+| supply_period, at 37 °C | ≤ 0.5 % | 0.025 |  |  | 
+| wakeup | ≤ 20 µs (stretch 5) | 3.48 | 5.70 | 3.24 | 2.81 | wakeup bench |
+| active_power, at 37 °C | ≤ 120 µW | 108.8 |  |  | 
+| powerdown_current, at 37 °C | ≤ 50 nA | 8.08 |  |  | 
+| function_tt, at 0 and 70 °C | 1.0 to 3.5 MHz | 1.165 and 2.458 |  |  | 
 | function | ≤ 1 count | 0 | 0 | 0 | 0 | system bench |
-| core_stability | ≥ 45° | 83.2 | 93.6 | 87.5 | 78.1 | core_loop bench |
-| ctat_stability | ≥ 45° | 69.6 | 68.9 | 69.6 | 69.6 | ctat_loop bench |
-| startup | ≤ 20 µs | 1.30 | 2.25 | 1.87 | 1.00 | startup bench |
-| inaccuracy, 20 seeds at tt | ≤ 0.5 °C (stretch 0.2) | 0.136 worst seed (0.123 least) | | | | model bench, systematic error plus the 3σ frozen calibration error |
-| model_agreement, at 37 °C | ≤ 1 % | 0.058 | 0.051 | 0.054 | 0.056 | model bench |
+| core_stability | ≥ 45° | 63.3 | 73.3 | 65.9 | 59.9 | core_loop bench |
+| ctat_stability | ≥ 45° | 69.5 | 68.9 | 69.5 | 69.5 | ctat_loop bench |
+| startup | ≤ 20 µs | 0.80 | 1.45 | 1.60 | 0.69 | startup bench |
+| inaccuracy, 20 seeds at tt | ≤ 0.5 °C (stretch 0.2) | 0.145 worst seed (0.132 least) |  |  | 
+| model_agreement, at 37 °C | ≤ 1 % | 0.056 | 0.064 | 0.051 | 0.055 | model bench |
 | logic_bench, logic_checks, logic_reset | 0 failures, ≥ 1000 checks, 0 unknowns | 0, 1295, 0 | | | | logic bench (Icarus) |
 | setup_slack, hold_slack, routing | ≥ 0 ns, ≥ 0 ns, 0 | 187.5 ns, 0.199 ns, 0 | | | | flow bench (OpenROAD, slow and fast corners, 5 % derate, clk_ref at 4 MHz) |
 
@@ -65,7 +65,7 @@ Two commands are needed, from the project's root:
 | `make oscillator` | Main job: the oscillator and sensitivity benches at tt, printing freq_mhz and pct_per_c |
 | `make test` | Installs the Python requirements in build/venv and runs the tests of the project's own measurements |
 
-`signoff` is a tool the project needs: it runs every bench at every corner and holds each figure to the specification's rows (`signoff run signoff/tfc.toml`, or `make signoff`, with build/venv/bin on the path for the model). It must be installed on the machine, as must ngspice, Icarus, Yosys, OpenROAD and the sky130A kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists what is not met yet. `.ci/run` installs what it needs, draws the layout, starts `signoff run` on every configuration in `signoff/`, side by side with the drawn cells' configurations at a lower priority, runs the tests while they run, and prints the verdicts, the pending list and its wall time. It also prints the wall time of every bench's runs and the order in which the macro's runs started. A clean-clone `.ci/run` at commit 426a588 took 4032 s on the 8-core machine of 2026-12-23 while other runs shared its cores, against an aim of 25 minutes (design notes, "Sign-off run time").
+`signoff` is a tool the project needs: it runs every bench at every corner and holds each figure to the specification's rows (`signoff run signoff/tfc.toml`, or `make signoff`, with build/venv/bin on the path for the model). It must be installed on the machine, as must ngspice, Icarus, Yosys, OpenROAD and the sky130A kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists what is not met yet. `.ci/run` installs what it needs, draws the layout, starts `signoff run` on every configuration in `signoff/`, side by side with the drawn cells' configurations at a lower priority, runs the tests while they run, and prints the verdicts, the pending list and its wall time. It also prints the wall time of every bench's runs and the order in which the macro's runs started. A clean-clone `.ci/run` at commit 6067116 took 1590 s (26.5 minutes) on the 8-core machine of 2026-12-24 with no other run on it, against the 30-minute aim (design notes, "Sign-off run time").
 
 Other targets:
 
