@@ -42,7 +42,7 @@ The figures below come from a clean-clone run of `.ci/run` (which runs `signoff 
 
 Every binding row is met, and the inaccuracy stretch of 0.2 °C too. The wake-up stretch of 5 µs is met at tt, slow_cold_high and fast_hot and missed at slow_cold (5.70 µs), and stays listed in `signoff/pending`. wakeup is the worse of a cold wake and a wake after 10 µs of power-down that followed a run, and powerdown_current the worse of the current before the first run and after a run. Every figure taken from a running clock requires its last ten periods to lie within 0.2 % of their mean. The system bench runs clk_ref at 4 MHz with blank_cycles 40 and a 50-cycle window, takes the window from the clk_ref edges, and counts the clk_out edges that the synchroniser admits. The model's agreement is 0.05 to 0.06 % because its ramp block leaves out the estimated routes of tfc_top.
 
-The core's second revision put R1's fixed part on R2's temperature law (design notes, "R1 on R2's temperature law") and a replica of the R1 tap path on OTA1's other input, with a short nulling resistor. The replica ended a ringing of the core loop near 2 MHz that held a mismatch seed of the slowest trim pair in a period-two pattern and stretched wake-up at slow_cold ("Core loop ringing behind the R1 tap mux"). Wake-up at slow_cold fell from 7.38 to 4.67 µs with the replica and rose to 5.70 µs after R1's fixed part moved to R2's law, the only change to the cells between those runs, which was not studied further. Over 20 mismatch seeds (`make mismatch`, `results/mismatch.txt`) wake-up is 2.62 to 3.63 µs at tt and 2.80 to 3.97 µs at slow_cold_high. The clock runs at 1.693 to 2.174 MHz at tt, a spread of 6.74 % σ against the 4 % aim, with OTA1's offset at 0.90 mV σ and the M1/M2 mirror's share of V_PTAT at 0.43 mV σ. Sizings of the mirror and OTA1 that met the aim slowed wake-up to 12.2 µs and were not kept ("Spread of the clock against wake-up time"). The slowest permitted trim pair settles in all 20 seeds at slow_cold and 0 °C, at 0.166 to 0.639 MHz (`make trim-slowest`). The core loop at that pair keeps phase margins of 64 to 90°, but two of 20 seeds have a gain margin near 3 dB (`make loop-margins`). The temperature sweep (`results/temperature_sweep.txt`) reads −1.19 to −1.44 °C at 0 °C and −0.98 to −1.13 °C at 70 °C after the 32/42 °C fit over the four corners, against the 0.3 °C aim of the plain mode. About −0.5 °C of it is I_tot's own curvature and most of the rest the comparator loop's delays, whose share of the period grows with temperature. No law or value of R1 that the kit's resistors can give meets the aim (design notes, "Parts of the error after the fit over 0 to 70 °C"). The spread, the gain margin, the wake-up stretch at slow_cold and the error over 0 to 70 °C stay listed in `signoff/pending`. The crossings, the fastest trim pair, the trim sweep and the model's seeds were recorded on earlier cores and have not been made again.
+The core's second revision put R1's fixed part on R2's temperature law (design notes, "R1 on R2's temperature law") and a replica of the R1 tap path on OTA1's other input, with a short nulling resistor. The replica ended a ringing of the core loop near 2 MHz that held a mismatch seed of the slowest trim pair in a period-two pattern and stretched wake-up at slow_cold ("Core loop ringing behind the R1 tap mux"). Wake-up at slow_cold fell from 7.38 to 4.67 µs with the replica and rose to 5.70 µs after R1's fixed part moved to R2's law, the only change to the cells between those runs, which was not studied further. Over 20 mismatch seeds (`make mismatch`, `results/mismatch.txt`) wake-up is 2.62 to 3.63 µs at tt and 2.80 to 3.97 µs at slow_cold_high. The clock runs at 1.693 to 2.174 MHz at tt, a spread of 6.74 % σ against the 4 % aim, with OTA1's offset at 0.90 mV σ and the M1/M2 mirror's share of V_PTAT at 0.43 mV σ. Sizings of the mirror and OTA1 that met the aim slowed wake-up to 12.2 µs and were not kept ("Spread of the clock against wake-up time"). The slowest permitted trim pair settles in all 20 seeds at slow_cold and 0 °C, at 0.166 to 0.639 MHz (`make trim-slowest`). The core loop at that pair keeps phase margins of 64 to 90°, but two of 20 seeds have a gain margin near 3 dB (`make loop-margins`). The temperature sweep (`make temperature-sweep` at commit 335da2b, `results/temperature_sweep.txt`) reads −1.19 to −1.45 °C at 0 °C and −0.98 to −1.12 °C at 70 °C after the 32/42 °C fit over the four corners, against the 0.3 °C aim of the plain mode. About −0.5 °C of it is I_tot's own curvature and most of the rest the comparator loop's delays, whose share of the period grows with temperature. No law or value of R1 that the kit's resistors can give meets the aim (design notes, "Parts of the error after the fit over 0 to 70 °C"). The trim sweep (`make trim-sweep`, `results/trim_sweep.txt`) gives 0.758 and 0.782 %/°C at trim_r1 codes 0 and 1, below the sensitivity row, which is judged at code 8. The spread, the gain margin, the wake-up stretch at slow_cold, the error over 0 to 70 °C and the sensitivity at those two codes stay listed in `signoff/pending`. The crossings (`make crossings`), the fastest trim pair (4.55 MHz, `make trim-fastest`), the model's seeds (0.132 to 0.145 °C, `make model-seeds`) and the wake plots (`make wake-plots`) were made again on the present core. Every row holds at the seven crossing corners, and every wake in the plots has one kick and no ringing.
 
 The drawn cells pass their own configurations (SIGNOFF PASS in the same run), each with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match and one row at the four corners:
 
