@@ -54,7 +54,7 @@ The drawn cells pass their own configurations (SIGNOFF PASS in the same run), ea
 
 The layout of the three cells is rendered in `doc/layout.png`, by `make layout`.
 
-The model also estimates the noise of a 5 ms reading from .noise spectra (0.045 to 0.046 °C rms over the corners), the noise that a calibration point of 100 averaged conversions freezes into the part (0.023 °C rms), the reading's sensitivity to vref (−0.075 to −0.078 °C per mV) and to clk_ref (−0.99 °C per %), from the model bench at each corner. The counts per °C of a 5 ms window (92.1 at tt) come from `make temperature-sweep` on R1's new string. The datasheet, `doc/datasheet.rst`, gives the design, the pins, the electrical characteristics over the corners, the conversion timing, wake-up, the trim procedure, the resolution, the reference and supply needs and the noise, and says what was not run.
+The model also estimates the noise of a 5 ms reading from .noise spectra (0.046 to 0.049 °C rms over the corners), the noise that a calibration point of 100 averaged conversions freezes into the part (0.023 to 0.024 °C rms), the reading's sensitivity to vref (−0.076 to −0.081 °C per mV) and to clk_ref (−1.01 to −1.03 °C per %), from the model bench at each corner in `make temperature-sweep` at commit 335da2b, which also gives the counts per °C of a 5 ms window (92.1 at tt). The datasheet, `doc/datasheet.rst`, gives the design, the pins, the electrical characteristics over the corners, the conversion timing, wake-up, the trim procedure, the resolution, the reference and supply needs and the noise, and says what was not run.
 
 ## Using it
 
