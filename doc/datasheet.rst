@@ -343,14 +343,14 @@ Reference and supply
 
 The swing ΔV is vref/3 while I_tot does not depend on vref, so the count scales nearly as 1/vref, and a change of vref between calibration and use reads directly as temperature. The model gives −0.081 to −0.076 °C for each mV of vref at 37 °C over the four corners, so vref must hold within about 1.2 mV over the life of a calibration to keep this error within 0.1 °C. Its drift over 30 to 45 °C enters in the same ratio, but only the part that is not linear in temperature survives the fit.
 
-The supply enters through the comparator's delays and the output resistance of the mirrors. The model carries the supply terms of its blocks as curves over temperature, from block simulations at the corner's vdd and at the other end of the range at every temperature it simulates. From 1.62 to 1.98 V at 37 °C it gives a clock change of −0.018 % at tt, +0.226 % at slow_cold and slow_cold_high and −0.180 % at fast_hot. At slow_cold it predicts +0.251, +0.234, +0.215 and +0.197 % at 30, 35, 40 and 45 °C, where the recorded transistor sweeps at 1.62 and 1.98 V give +0.245, +0.230, +0.215 and +0.194 % (``signoff sim signoff/tfc.toml model`` at each corner and ``python -m model.supply`` against ``results/temperature_sweep.txt``, model, before the wiring estimates between cells). The steepest slope is 0.71 °C per volt (0.71 m°C per mV) at slow_cold near 1.62 V, so vdd must hold within about 140 mV between calibration and use to keep this error within 0.1 °C, and over the whole supply range the error is at most 0.23 °C. The supply bench gives a period change of 0.009 % from 1.62 to 1.98 V at tt, and the supply row is judged at tt only. At the sf corners the comparator's delay moves by 0.64 ns from 1.62 to 1.98 V (``results/crossings.txt``), 0.12 % of the 520 ns period there.
+The supply enters through the comparator's delays and the output resistance of the mirrors. The model carries the supply terms of its blocks as curves over temperature, from block simulations at the corner's vdd and at the other end of the range at every temperature it simulates. From 1.62 to 1.98 V at 37 °C it gives a clock change of −0.049 % at tt, +0.191 % at slow_cold and slow_cold_high and −0.217 % at fast_hot (model bench of the sign-off run named above). At slow_cold it predicts +0.219, +0.198, +0.180 and +0.165 % at 30, 35, 40 and 45 °C, where the recorded transistor sweeps at 1.62 and 1.98 V give +0.231, +0.207, +0.199 and +0.174 % (``make temperature-sweep`` at commit 335da2b, ``results/temperature_sweep.txt``). The reading moves by −0.14 °C per volt at tt, +0.63 at slow_cold, +0.43 at slow_cold_high and −0.73 at fast_hot, at 37 °C, so vdd must hold within about 140 mV between calibration and use to keep this error within 0.1 °C, and over the whole supply range the error is at most about 0.26 °C. The supply bench gives a period change of 0.025 % from 1.62 to 1.98 V at tt, and the supply row is judged at tt only. At the sf corners the comparator's delay moves by 1.09 ns from 1.62 to 1.98 V (``make crossings`` at commit eac3b49, ``results/crossings.txt``), about 0.2 % of the period there, and at tt and 0 °C by 2.70 ns.
 
-The count of a window is N_ref f_osc/f_ref, so the reading moves by −0.98 to −0.99 °C for each % of clk_ref. The same clock must serve calibration and use, and its drift between them must stay within 100 ppm for 0.1 °C. The reading moves by −0.075 to −0.078 °C per mV of vref. The macro is simulated with vref from 1.17 to 1.23 V, and calibration removes its absolute value. Between calibration and use vref must hold within 1.3 mV for 0.1 °C, and its noise averaged over a 5 ms window must stay below about 0.27 mV rms, so that it adds at most 10 % to the noise of a reading.
+The count of a window is N_ref f_osc/f_ref, so the reading moves by −1.01 to −1.03 °C for each % of clk_ref. The same clock must serve calibration and use, and its drift between them must stay within 100 ppm for 0.1 °C. The reading moves by −0.076 to −0.081 °C per mV of vref. The macro is simulated with vref from 1.17 to 1.23 V, and calibration removes its absolute value. Between calibration and use vref must hold within 1.2 mV for 0.1 °C, and its noise averaged over a 5 ms window must stay below about 0.27 mV rms, so that it adds at most 10 % to the noise of a reading.
 
 Noise
 -----
 
-The model estimates the noise of one 5 ms reading from .noise spectra of the core, the mirror and the comparator at each corner's operating point, the PNP flicker and the thermal noise of the poly resistors included, integrated from 0.1 Hz up, so drift slower than 10 s is not included. One reading carries 0.045 to 0.046 °C rms at 37 °C over the four corners, beside a count step of 0.0083 to 0.0139 °C. Most of it is low-frequency noise of the core and its mirror. The comparator's share, with each decision error also setting the height of the next ramp, is about 0.001 °C rms. Because the noise is 1/f, averaging helps slowly: a calibration point averaged over 1, 16, 100 and 200 conversions carries 0.046, 0.032, 0.023 and 0.018 °C rms at tt. These are estimates from small-signal spectra (``signoff sim signoff/tfc.toml model`` at each corner, ``make model-seeds``). No transient noise run has been made.
+The model estimates the noise of one 5 ms reading from .noise spectra of the core, the mirror and the comparator at each corner's operating point, the PNP flicker and the thermal noise of the poly resistors included, integrated from 0.1 Hz up, so drift slower than 10 s is not included. One reading carries 0.047 °C rms at 37 °C at each of the four corners (0.0466 to 0.0474), beside a count step of 0.0083 to 0.0139 °C. Most of it is low-frequency noise of the core and its mirror. The comparator's share, with each decision error also setting the height of the next ramp, is about 0.001 °C rms. Because the noise is 1/f, averaging helps slowly: a calibration point averaged over 1, 16, 100 and 200 conversions carries 0.047, 0.033, 0.023 and 0.019 °C rms at tt. These are estimates from small-signal spectra (model bench of the sign-off run named above). No transient noise run has been made.
 
 What was not run
 ----------------
