@@ -740,3 +740,32 @@ def test_the_transistor_sweep_runs_at_the_calibration_points():
     for start, stop, step in ((0, 70, 0), (70, 0, 5), (0, 70, -5)):
         with pytest.raises(ValueError):
             bench.sweep_temperatures(start, stop, step)
+
+
+def test_a_failed_point_of_the_sweep_is_listed_and_the_others_kept(tmp_path, monkeypatch):
+    from model import bench
+
+    class Converter:
+        def period(self, temp, vdd, vref):
+            return 1e-6 / (1.0 + temp / 100)
+
+    class Corner:
+        folder, vdd, vref = tmp_path, 1.8, 1.2
+
+    batches = []
+    monkeypatch.setattr(bench, "transistor_deck", lambda corner, period, temp, name: (tmp_path / name, "deck"))
+
+    def side_by_side(name, decks):
+        batches.append([folder.name for folder, _ in decks])
+        return ["ngspice exited 1 on deck" if folder.name == "sweep_40" else None for folder, _ in decks]
+
+    monkeypatch.setattr(bench, "run_side_by_side", side_by_side)
+    monkeypatch.setattr(bench, "settled_period_of", lambda folder, corner: 0.5e-6)
+    assert bench.sweep(Converter(), Corner(), [0, 40, 70], jobs=2) == 1
+    assert batches == [["sweep_0", "sweep_40"], ["sweep_70"]]
+    lines = (tmp_path / "sweep.txt").read_text().splitlines()
+    assert lines[1] == "0 2.000000 1.000000"
+    assert lines[2].startswith("40 failed 1.400000") and "ngspice exited 1" in lines[2]
+    assert lines[3] == "70 2.000000 1.700000"
+    with pytest.raises(RecordError):
+        bench.sweep(Converter(), Corner(), [0], jobs=0)

@@ -80,17 +80,10 @@ def test_real_file_birth(tmp_path):
     assert 0.3 < seconds < 0.55
 
 
-def test_unknown_birth_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("printed", ["0\n", "?\n", "\n"])
+def test_unknown_or_garbled_birth_fails(tmp_path, monkeypatch, printed):
     class Result:
-        stdout = "0\n"
-    monkeypatch.setattr(run_times.subprocess, "run", lambda *args, **kwargs: Result())
-    with pytest.raises(run_times.RunTimeError):
-        run_times.birth_time(tmp_path)
-
-
-def test_garbled_birth_fails(tmp_path, monkeypatch):
-    class Result:
-        stdout = "?\n"
+        stdout = printed
     monkeypatch.setattr(run_times.subprocess, "run", lambda *args, **kwargs: Result())
     with pytest.raises(run_times.RunTimeError):
         run_times.birth_time(tmp_path)
