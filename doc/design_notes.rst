@@ -447,7 +447,7 @@ The figures above run from each run's command line to the end of its log. signof
      - 51 s
      - 7 s
 
-The 72 runs add up to 8189 s, so the eight cores were busy for about 83 % of the spec group. The runs start in the order of the specification's rows in the locked file, not in the order of the benches in ``signoff/tfc.toml``. A copy of that file with the longest benches first was in the run above and changed nothing: the comparator's runs started first, and the four start-up runs, the longest, started last, at 857 to 862 s, and ended the spec group at 1238 s (fast_hot, 375 s). The benches are back in their first order. A clean-clone ``.ci/run`` of that order at commit ffce637, with the same figures in every row, took 1661 s (1294 s of spec rows, 344 s of faults); its start-up runs started at 915 to 918 s, after the same runs as before in the same order, so the difference from 1590 s is the spread of the run times between two runs. The planted faults ran side by side, two runs of each at a time.
+The 72 runs add up to 8189 s, so the eight cores were busy for about 83 % of the spec group. The runs start in the order of the specification's rows in the locked file, not in the order of the benches in ``signoff/tfc.toml``. A copy of that file with the longest benches first was in the run above and changed nothing: the comparator's runs started first, and the four start-up runs, the longest, started last, at 857 to 862 s, and ended the spec group at 1238 s (fast_hot, 375 s). The benches are back in their first order. A clean-clone ``.ci/run`` of that order at commit ffce637, with the same figures in every row, took 1661 s (1294 s of spec rows, 344 s of faults); its start-up runs started at 915 to 918 s, after the same runs as before in the same order, so the difference from 1590 s is the spread of the run times between two runs. Two more clean-clone runs at commit b8fe44d, which changes only tests, took 2032 s (1645 s of spec rows, 361 s of faults) and 1897 s (1514 s and 360 s), with the same verdicts. In the first of them the macro's runs added up to 11,076 s against 8189 s, every bench about 35 % slower, with no other run of the project on the machine, so the machine's speed varies between runs. CI therefore takes 26.5 to 33.9 minutes on this machine and does not hold the 30-minute aim reliably. The start-up runs, which start last, are the first place to look for a further cut. The planted faults ran side by side, two runs of each at a time.
 
 Three changes came between the clean-clone runs at commits 745fff3 (2084 s) and 8eb435a (2051 s, of which 1433 s of spec rows and 561 s of faults) and this one. The model bench runs its ramp block as one ngspice for each supply, side by side, so a nominal run of the model took 161 to 199 s, and the planted Q2 fault, which runs the model at the four corners, no longer sets the length of the fault group. The model's figures are unchanged (at tt a period of 534.46 against 534.75 ns on transistors, before and after). The drawn cells' configurations run at a lower priority (nice 5), and the tests run while the sign-off runs. The two earlier runs were not timed on a quiet machine, so the share of each change is not separated. The start-up runs are now the tail: they start last and take up to 375 s for a 130 µs record at the clock benches' 2 ns step, whose first 100 µs are the supply ramp. A coarser step on that ramp, which the start-up figure's 1 % band may allow, has not been studied.
 

@@ -65,7 +65,7 @@ Two commands are needed, from the project's root:
 | `make oscillator` | Main job: the oscillator and sensitivity benches at tt, printing freq_mhz and pct_per_c |
 | `make test` | Installs the Python requirements in build/venv and runs the tests of the project's own measurements |
 
-`signoff` is a tool the project needs: it runs every bench at every corner and holds each figure to the specification's rows (`signoff run signoff/tfc.toml`, or `make signoff`, with build/venv/bin on the path for the model). It must be installed on the machine, as must ngspice, Icarus, Yosys, OpenROAD and the sky130A kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists what is not met yet. `.ci/run` installs what it needs, draws the layout, starts `signoff run` on every configuration in `signoff/`, side by side with the drawn cells' configurations at a lower priority, runs the tests while they run, and prints the verdicts, the pending list and its wall time. It also prints the wall time of every bench's runs and the order in which the macro's runs started. A clean-clone `.ci/run` at commit 6067116 took 1590 s (26.5 minutes) on the 8-core machine of 2026-12-24 with no other run on it, and at commit ffce637, with the benches of `signoff/tfc.toml` back in their first order and the same figures, 1661 s (27.7 minutes), against the 30-minute aim (design notes, "Sign-off run time").
+`signoff` is a tool the project needs: it runs every bench at every corner and holds each figure to the specification's rows (`signoff run signoff/tfc.toml`, or `make signoff`, with build/venv/bin on the path for the model). It must be installed on the machine, as must ngspice, Icarus, Yosys, OpenROAD and the sky130A kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists what is not met yet. `.ci/run` installs what it needs, draws the layout, starts `signoff run` on every configuration in `signoff/`, side by side with the drawn cells' configurations at a lower priority, runs the tests while they run, and prints the verdicts, the pending list and its wall time. It also prints the wall time of every bench's runs and the order in which the macro's runs started. A clean-clone `.ci/run` at commit 6067116 took 1590 s (26.5 minutes) on the 8-core machine of 2026-12-24 with no other run on it, at commit ffce637, with the benches of `signoff/tfc.toml` back in their first order and the same figures, 1661 s (27.7 minutes), and at commit b8fe44d, which changes only tests, 2032 s and 1897 s (33.9 and 31.6 minutes), so it does not hold the 30-minute aim reliably (design notes, "Sign-off run time").
 
 Other targets:
 
