@@ -27,7 +27,7 @@ Normal operation
 
 The system holds tfc_ctrl in reset until clk_ref runs, then raises start. tfc_ctrl releases pd, waits blank_cycles cycles of clk_ref while the macro wakes up, and counts rising edges of clk_out for window_cycles cycles. It takes the count 24 cycles after the window closes and raises ready. In single-shot mode it raises pd again one cycle later, so the macro draws only its power-down current between conversions. With continuous high it starts the next conversion, with its own blanking, without power-down.
 
-The host converts each count into temperature with the two calibration counts taken at 32 and 42 °C (see Calibration). A count of zero means that the clock did not run, for example with vref missing.
+The host converts each count into temperature with the two calibration counts taken at 32 and 42 °C (see Calibration). A count of zero means that the clock did not run. A count of zero does not detect a missing vref: in runs of the whole macro with vref at 0 V or left open, the clock stopped at tt and slow_cold but kept running slowly at fast_hot, where leakage flips the comparator, so a count above zero is read there. These runs are not among the macro's benches. The system must supply vref within its limits (see Pins).
 
 Pins
 ----

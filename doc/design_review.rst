@@ -282,3 +282,8 @@ The signed-off macro was reviewed by reading its netlists, benches, layout scrip
      - serious
      - Not taken. It belongs to the curvature-corrected mode, which is not built.
      - none yet
+   * - R39
+     - With vref missing, leakage at fast_hot flips the comparator and the clock runs slowly, so a count of zero does not detect it.
+     - minor
+     - None in the circuit. The datasheet says so (Normal operation).
+     - none
